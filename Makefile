@@ -1,0 +1,40 @@
+# grudge-well
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/grudge_well.toml
+ARRAY_NETS = --bl 'xmacro.xarray.xcol{col}.bl' --blb 'xmacro.xarray.xcol{col}.blb' --wl 'xmacro.wl{row}' \
+	--q 'xmacro.xarray.xcol{col}.q{row}' --qb 'xmacro.xarray.xcol{col}.qb{row}' --vss vss --vpw vpw
+REPLICA_NETS = --columns 1 --rows 16 --tag replica --bl 'xmacro.xreplica.rbl' --blb vdda --wl vss \
+	--q 'xmacro.xreplica.q{row}' --qb vdda --vss vss --vpw vpw
+
+.PHONY: all func check test signoff generated
+
+all: func
+
+# main job: the function bench at the typical corner, with its read-back table
+func: generated
+	$(SIGNOFF) sim $(CONFIG) func --corner tt --out build/func
+
+# tests, then the whole sign-off
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "signoff run $$config"; $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# generated bench files
+STIMULI = $(foreach bench,func bldiff access standby,benches/$(bench)_stimulus.spice)
+
+generated: $(STIMULI) benches/dose_macro.spice
+
+benches/%_stimulus.spice: tools/macro_stimulus.py
+	$(PYTHON) tools/macro_stimulus.py --bench $* --out $@
+
+benches/dose_macro.spice: tools/dose_overlay.py cells/gw_bitcell.spice
+	$(PYTHON) tools/dose_overlay.py --out benches/dose_macro_array.spice $(ARRAY_NETS)
+	$(PYTHON) tools/dose_overlay.py --out benches/dose_macro_replica.spice $(REPLICA_NETS)
+	cat benches/dose_macro_array.spice benches/dose_macro_replica.spice > $@
+	rm benches/dose_macro_array.spice benches/dose_macro_replica.spice

@@ -1,0 +1,46 @@
+* Well bias, regulated negative p-well
+.subckt gw_bias clk phase code0 code1 code2 code3 clamp_rel vref vpw vdd vss
+
+* shift the code and the release into the well domain
+xshift0 code0 bit0 bit0_b vdd vss vpw gw_lvlshift
+xshift1 code1 bit1 bit1_b vdd vss vpw gw_lvlshift
+xshift2 code2 bit2 bit2_b vdd vss vpw gw_lvlshift
+xshift3 code3 bit3 bit3_b vdd vss vpw gw_lvlshift
+xshift_clamp clamp_rel released clamp_gate vdd vss vpw gw_lvlshift
+
+* sense the well
+xdivider vref tap vpw bit0 bit1 bit2 bit3 gw_divider
+xcmp clk tap reference pump_en vdd vss gw_cmp
+
+* match the comparator inputs
+* The reference input sees about the tap's source impedance and capacitance, so the strobe kickback, a few hundred millivolts on a bare tap, lands on both inputs alike.
+xreference1 vss reference1 vss sky130_fd_pr__res_high_po_0p35 l=15.86 ; unit, six make the tap impedance at mid code
+xreference2 reference1 reference2 vss sky130_fd_pr__res_high_po_0p35 l=15.86 ; unit
+xreference3 reference2 reference3 vss sky130_fd_pr__res_high_po_0p35 l=15.86 ; unit
+xreference4 reference3 reference4 vss sky130_fd_pr__res_high_po_0p35 l=15.86 ; unit
+xreference5 reference4 reference5 vss sky130_fd_pr__res_high_po_0p35 l=15.86 ; unit
+xreference6 reference5 reference vss sky130_fd_pr__res_high_po_0p35 l=15.86 ; unit
+xtap_cap tap vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF holds the kickback to a few millivolts
+xreference_cap reference vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; as xtap_cap
+
+* pump and clamp
+xpump phase pump_en vpw vdd vss gw_pump
+xclamp clamp_gate vpw vss gw_clamp
+
+* decouple the well
+xdecap1 vpw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; five plates of 1.8 pF over the array and pump, 9 pF in all
+xdecap2 vpw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; as xdecap1
+xdecap3 vpw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; as xdecap1
+xdecap4 vpw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; as xdecap1
+xdecap5 vpw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; as xdecap1
+
+* isolate the well under the bias block
+* The junction is a capacitor, because the kit's well diode adds microamps of numerical current through its near-zero series resistance.
+cwell vpw vdd 0.11p ; junction estimate, 20 by 20 um of p-well to deep n-well at 2 V reverse
+
+* estimate the wire loads
+cwire_tap tap vss 10f ; wire load estimate, divider to comparator over 50 um
+cwire_reference reference vss 10f ; wire load estimate, as cwire_tap
+cwire_vpw vpw vss 20f ; wire load estimate, well strap from pump to array
+
+.ends gw_bias

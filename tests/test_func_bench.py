@@ -1,0 +1,139 @@
+# Function bench stimulus and read-back tests
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
+import func_readback  # noqa: E402
+import macro_stimulus  # noqa: E402
+
+
+def log_with(levels, vdd=1.8):
+    return "\n".join(f"{name} = {vdd * levels.get(name, wanted):.6e}" for name, _, wanted, _ in macro_stimulus.reads()) + "\n"
+
+
+def test_checkerboard_words():
+    print("checkerboard and complement of the first two words")
+    assert macro_stimulus.checkerboard(0) == 0xAAAA
+    assert macro_stimulus.checkerboard(1) == 0x5555
+    assert macro_stimulus.checkerboard(0, inverted=True) == 0x5555
+
+
+def test_plan_reads_512_bits():
+    plan = macro_stimulus.cycles()
+    assert sum(operation == "read" for operation, _, _ in plan) == 32
+    assert sum(operation == "write" for operation, _, _ in plan) == 32
+    assert len(macro_stimulus.reads()) == 512
+
+
+def test_reads_follow_their_writes():
+    print("every read expects the word last written at its address")
+    written = {}
+    for operation, address, word in macro_stimulus.cycles():
+        if operation == "write":
+            written[address] = word
+        elif operation == "read":
+            assert written[address] == word
+
+
+def test_samples_fall_after_sense_and_before_next():
+    plan = macro_stimulus.cycles()
+    for name, _, _, sample in macro_stimulus.reads():
+        cycle = int(name[2:].split("_")[0])
+        fall = macro_stimulus.rise_ns(cycle) + macro_stimulus.PERIOD_NS / 2
+        assert plan[cycle][0] == "read"
+        assert fall < sample < fall + macro_stimulus.PERIOD_NS
+
+
+def test_stimulus_changes_pins_at_clock_fall():
+    text = macro_stimulus.stimulus()
+    ce = next(line for line in text.splitlines() if line.startswith("vce "))
+    times = [word for word in ce.split("(")[1].rstrip(")").split()[0::2]]
+    assert times[:3] == ["0", "40n", "40.1n"]
+
+
+def test_all_correct():
+    print("a clean log gives 512 bits")
+    correct, table = func_readback.judge(log_with({}), 1.8)
+    assert correct == 512
+    assert len(table) == 33
+
+
+def test_one_flipped_bit_each_way():
+    reads = macro_stimulus.reads()
+    one = next(name for name, _, wanted, _ in reads if wanted == 1)
+    zero = next(name for name, _, wanted, _ in reads if wanted == 0)
+    assert func_readback.judge(log_with({one: 0.0}), 1.8)[0] == 511
+    assert func_readback.judge(log_with({zero: 1.0}), 1.8)[0] == 511
+    assert func_readback.judge(log_with({one: 0.0, zero: 1.0}), 1.8)[0] == 510
+
+
+def test_middle_level_is_wrong():
+    print("half a supply is neither level")
+    name = macro_stimulus.reads()[0][0]
+    assert func_readback.judge(log_with({name: 0.5}), 1.8)[0] == 511
+
+
+def test_supply_scales_the_bands():
+    name, _, wanted, _ = next(entry for entry in macro_stimulus.reads() if entry[2] == 1)
+    text = log_with({}, vdd=1.62).replace(f"{name} = {1.62:.6e}", f"{name} = {1.5:.6e}")
+    assert func_readback.judge(text, 1.62)[0] == 512
+    assert func_readback.judge(text, 1.98)[0] == 511
+
+
+def test_missing_sample_fails():
+    text = "\n".join(log_with({}).splitlines()[1:])
+    with pytest.raises(func_readback.ReadbackError):
+        func_readback.judge(text, 1.8)
+
+
+def test_garbled_sample_fails():
+    name = macro_stimulus.reads()[3][0]
+    text = log_with({}) + f"{name} = failed\n"
+    with pytest.raises(func_readback.ReadbackError):
+        func_readback.judge(text, 1.8)
+
+
+def test_missing_log_fails(tmp_path):
+    assert func_readback.main([str(tmp_path), "1.8"]) == 1
+
+
+def test_main_prints_figure(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(log_with({}))
+    assert func_readback.main([str(tmp_path), "1.8"]) == 0
+    assert "bits_correct = 512" in capsys.readouterr().out
+
+
+def test_bldiff_states_oppose_the_selected_cell():
+    print("row 0 holds 0, rows 1 to 15 hold 1, in every column")
+    states = macro_stimulus.cell_states("bldiff")
+    assert len(states) == 256
+    assert all(states[(column, 0)] == 0 for column in range(16))
+    assert all(states[(column, row)] == 1 for column in range(16) for row in range(1, 16))
+
+
+def test_access_reads_swing_every_bit_both_ways():
+    states = macro_stimulus.cell_states("access")
+    assert all(states[(column, 0)] == 1 and states[(column, 1)] == 0 and states[(column, 2)] == 1 for column in range(16))
+    text = macro_stimulus.stimulus("access")
+    falls = [line for line in text.splitlines() if line.startswith(".meas tran t_c3_")]
+    rises = [line for line in text.splitlines() if line.startswith(".meas tran t_c4_")]
+    assert len(falls) == len(rises) == 16
+    assert all(" fall=1 " in line for line in falls) and all(" rise=1 " in line for line in rises)
+    assert "slowest param='max(" in text
+
+
+def test_every_bench_stops_after_its_last_cycle():
+    for bench in macro_stimulus.BENCHES:
+        text = macro_stimulus.stimulus(bench)
+        stop = float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[2].rstrip("n"))
+        last = max((sample for _, _, _, sample in macro_stimulus.reads(bench)), default=0)
+        assert stop >= macro_stimulus.rise_ns(len(macro_stimulus.cycles(bench)) - 1) and stop > last
+
+
+def test_unknown_bench_fails():
+    with pytest.raises(ValueError):
+        macro_stimulus.cycles("nokit")

@@ -1,0 +1,78 @@
+# grudge-well
+
+grudge-well is a 16-word by 16-bit SRAM macro on SKY130 that holds the configuration and fault log of a radiation-tolerant point-of-load power chip. Total ionizing dose opens an edge leakage path along the trench edge of every NMOS. The macro cuts that leakage with reverse body bias on the bit-cell NMOS, which sit in an isolated p-well (vpw) inside a deep n-well. An on-chip regulated charge pump holds the well at one of sixteen levels from -0.1 V to -0.6 V, and a replica column with a dynamic comparator tells how much bias the array needs (Clark 2008, "Total ionizing dose effects and area efficient mitigation for SRAM", section on NMOS reverse body bias).
+
+Every block is hand-written SPICE on the SKY130 kit and simulated in ngspice. The calibration state machine, the Python model and the drawn column are not built yet; until then the bias code comes from the code_in pins.
+
+```
+ addr[3:0] din[15:0] we ce clk                                   vref (1.2 V)
+     |        |      |  |   |                                       |
+ +---v--------v------v--v---v---+     +------------------------------v-----------+
+ | gw_ctrl: input registers,    |     | gw_bias                                   |
+ | clock gate, predecode,       |     |  gw_divider (res_high_po, 4-bit) -> tap   |
+ | phase timing (pre_b, wl_en,  |     |  gw_cmp (clocked, tap vs vss) -> pump_en  |
+ | iso, sae, wen), clk/2        |     |  gw_pump (cross-coupled, 2 x MIM) -> vpw  |
+ +--+------------------+--------+     |  gw_clamp + gw_lvlshift (vpw to vss)      |
+    | 16 x gw_rowdrv   | column ctrl  +----+-----------------^--------------------+
+    v                  v                   | vpw              | code[3:0], clamp_rel
+ +--------------------------------+        |            +-----+-----------------+
+ | gw_array: 16 x gw_bitcol       |<-------+----------->| gw_replica: 16 cells, |
+ |  each: 16 x gw_bitcell, gw_pre,|   (one p-well)      | WL off, RBL + RREF,   |
+ |  gw_iso, gw_wdrv, gw_sa,       |                     | gw_dcmp -> leaky      |
+ |  gw_dout                       |                     +-----------------------+
+ +---------------+----------------+
+                 v dout[15:0]
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off tool. `signoff` is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make func` | writes and reads the checkerboard and its complement at 50 MHz at the typical corner, and prints the read-back table and `bits_correct` |
+| `make check` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
+
+`.ci/run` installs the Python packages into `build/venv`, runs `make check` and prints `signoff/pending`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | 50 MHz clock; word lines rise on its rise, sensing starts on its fall |
+| ce, we | in | access enable and write enable, registered on clk rise |
+| addr[3:0], din[15:0] | in | word address and write data, registered on clk rise |
+| dout[15:0] | out | read data, held until the next read |
+| cal_en | in | 1 lets the calibration logic choose the code after reset; must be held at 0 until that logic exists |
+| code_in[3:0] | in | bias code, code n targets -0.1 V - n x 33.3 mV |
+| bias_en | in | 0 clamps the well to vss (the 0 V reference state), 1 regulates it |
+| rst_n | in | asynchronous reset; the well is clamped while it is low |
+| done, cal_fail, code_out[3:0] | out | calibration finished and failed (both held low for now), code in use |
+| vref | in | 1.2 V reference at the top of the well divider |
+| vdd, vdda, vss | supply | periphery, n-wells and deep n-well; cell PMOS sources and bitline precharge; ground |
+| vpw | out | well monitor, no load beyond a probe |
+
+## Operating the macro
+
+Hold rst_n low while vdd ramps, and never let vref lead vdd: with vdd at 0 the divider pulls the well toward vref. Raise rst_n and bias_en with the clock running. The clamp is released by a flop clocked by clk two cycles after it has seen both high, and from a well at 0 V the pump reaches its target within the settle time in the table.
+
+The pump runs only while clk runs. Bring bias_en low before you stop clk, because the clamp closes on bias_en without a clock. With the clock stopped and the clamp open, the divider lifts the well through 0 V in a few microseconds and forward-biases the cell junctions.
+
+Array hold leakage is the current of vdda. The isolation junctions of the deep n-well carry a current of vdd, which is not folded into the array figure.
+
+## Where things are
+
+| Folder | Contents |
+|---|---|
+| cells/ | one subcircuit a file, and the levels above (gw_array, gw_bias, gw_macro) |
+| benches/ | one ngspice deck a bench, the generated stimulus and dose files, and the read-back script |
+| tools/ | generators of the committed bench files |
+| signoff/ | grudge_well.toml, the copy of the locked limits, and pending |
+| tests/ | pytest tests of the generators and measurements; cases/ holds inputs written here |
+| doc/ | design review, design notes and the attempts on rows not met |
+
+The dose model is part of the benches only. `tools/dose_overlay.py` reads the bit cell and adds, beside every cell NMOS of the array and the replica, an nfet_01v8 of the same size with m = 0.2 whose gate is raised by the corner parameter edge_dvt (0.2 V for the higher dose). `make generated` rewrites every generated bench file.
