@@ -28,7 +28,9 @@ signoff:
 # generated bench files
 STIMULI = $(foreach bench,func bldiff access standby,benches/$(bench)_stimulus.spice)
 
-generated: $(STIMULI) benches/dose_macro.spice
+OVERLAYS = $(foreach bench,macro iread leak droop,benches/dose_$(bench).spice)
+
+generated: $(STIMULI) $(OVERLAYS)
 
 benches/%_stimulus.spice: tools/macro_stimulus.py
 	$(PYTHON) tools/macro_stimulus.py --bench $* --out $@
@@ -38,3 +40,15 @@ benches/dose_macro.spice: tools/dose_overlay.py cells/gw_bitcell.spice
 	$(PYTHON) tools/dose_overlay.py --out benches/dose_macro_replica.spice $(REPLICA_NETS)
 	cat benches/dose_macro_array.spice benches/dose_macro_replica.spice > $@
 	rm benches/dose_macro_array.spice benches/dose_macro_replica.spice
+
+benches/dose_iread.spice: tools/dose_overlay.py cells/gw_bitcell.spice
+	$(PYTHON) tools/dose_overlay.py --out $@ --columns 1 --rows 1 --bl bl --blb blb --wl wl --q q --qb qb --vss vss --vpw vpw
+
+benches/dose_leak.spice: tools/dose_overlay.py cells/gw_bitcell.spice
+	$(PYTHON) tools/dose_overlay.py --out $@ --bl 'xarray.xcol{col}.bl' --blb 'xarray.xcol{col}.blb' --wl 'wl{row}' \
+		--q 'xarray.xcol{col}.q{row}' --qb 'xarray.xcol{col}.qb{row}' --vss vss --vpw vpw
+
+# two replicas: one droops freely, one is held for its integrated current
+benches/dose_droop.spice: tools/dose_overlay.py cells/gw_bitcell.spice
+	$(PYTHON) tools/dose_overlay.py --out $@ --columns 2 --rows 16 --q 'xreplica{col}.q{row}' --qb vdda \
+		--bl 'xreplica{col}.rbl' --blb vdda --wl vss --vss vss --vpw vpw

@@ -17,3 +17,34 @@ Measures of a second transient
 
 Isolation gates left open in hold
     With iso low while the array is idle, a latched sense node holds one isolation PMOS across vdd, and one column's leakage at tt, 105 C rose from 4.0 to 14.6 nA at 0 V and from 0.56 to 11.1 nA at -0.6 V (a ratio near 0.76). The same sense node, left at 0 V, also shares its charge with a precharged bitline at the next clock rise. The isolation gates must be on whenever the column precharges.
+    The fix keeps isolation open in every idle cycle (registered ce low) once sae has fallen, and keeps precharge on through idle cycles as well. The extra term moved isolation from a NAND3 to an AND-OR-invert gate, whose two-high PMOS stack slows clk fall to sae by about 0.08 ns at tt and 0.15 ns at ss. Clock fall to dout at ss is now 1.05 to 1.11 ns against its 1.2 ns budget.
+
+Kit delay cell stops the simulator at ss
+    sky130_fd_sc_hd__dlygate4sd3_1 stops ngspice at ss, -40 C, because its long hvt PMOS fails the model's parameter check as a fatal error. The word-line delay in gw_ctrl uses dlymetal6s2s_1 cells instead.
+
+Replica comparator kept its previous decision
+    A NAND latch hung directly on the StrongARM outputs loaded one side more through its conducting stack, and a correct 9 mV input came out wrong. Equal inverters now sit between the outputs and a NOR latch.
+
+Replica comparator kickback decided the result
+    The 2.5 um2 input pair kicked the floating 22 fF lines down to 0.8 V at the strobe, and a 5 mV input flipped with the solver. PMOS sampling switches and a delayed fire were not enough. 10 fF MIM sampling capacitors on the comparator inputs and a tail held at vdd during reset fixed it, and raised C_RBL to about 33 fF.
+
+Replica droop bench with the dose devices at abstol 1e-18
+    With the edge devices in place, the replica bench stopped with "Timestep too small" on the edge devices' gate-shift sources at abstol 1e-18, at tt and at ss. The bench runs at abstol 1e-16 with gmin 1e-18, and below about 0.1 mV its integrated-current figure differs from the direct droop by 10 to 30%.
+
+Integrated replica current rang
+    Holding the bitline with an ideal 0 V source made the trapezoidal integration ring. A 10 kohm series resistor and a baseline taken after the release step fixed it.
+
+Cross-coupled pump stalled near 0 V
+    The first pump was cross-coupled and stalled near -0.02 V from a well at 0 V. Its switch gates took their drive from flying nodes held near the well, so the vss-side PMOS never turned on at a -0.1 to -0.6 V output. The pump now drives the vss-side PMOS from two small unloaded boost capacitors that swing from 0 to about -vdd, and drives the output NMOS gates from vdd down to the boost node.
+
+Level shifters on the well stalled the pump
+    Output-switch gate drivers built as level shifters on vpw dumped their crowbar current and gate charge into the well, and the pump stalled at -0.21 V. The gate drivers now run from vdd down to the boost node.
+
+Comparator kickback on the divider tap
+    On the bare tap, with about 200 kohm of source resistance, the strobe kicked the tap up by 0.28 V, so the comparator always asked for a stroke. The tap now carries 0.2 pF of MIM, and the reference input is fed from vss through 6 unit resistors with its own 0.2 pF, so both inputs see a similar kick.
+
+Well diodes gave numerical current
+    The kit's p-well to deep n-well and n+ to p-well diodes carry a near-zero series resistance at these areas. In an operating point they gave tens to hundreds of microamperes of false current on vpw, and in a transient they stalled the time step on fast nodes. The well junctions of the bias block and of the settle bench's load are now capacitors labelled as junction estimates, and the array's n+ junctions are off nfet_01v8 devices of the same drain areas.
+
+Pump nodes start near vdd
+    An operating point leaves the capacitor-only pump nodes (boost, flying and switch-body nodes) near vdd, which is no state the pump can reach. Every bench that holds the pump starts them at 0 V by .ic, as after a clamped start.
