@@ -8,18 +8,38 @@
 .ic v(vpw)=-0.6
 .include macro_released.spice
 
-.save v(clk) v(xmacro.sae)
+.option klu
+.save v(clk) v(vdd) v(xmacro.sae)
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
-* clock rise to the slowest output, and clock fall to it
-.meas tran t_ns param='slowest*1e9'
-.meas tran clk_fall_to_dout_ns param='(slowest-10n)*1e9'
-.meas tran t_sae when v(xmacro.sae)={vdd/2} rise=1 from=70n
-.meas tran clk_fall_to_sae_ns param='(t_sae-80n)*1e9'
-
 .control
-run
+tran 1n 140n
+meas tran supply find v(vdd) at=1n
+let half = supply / 2
+
+* time every output from its clock rise: zeros read at 70 ns, ones at 90 ns
+let slowest = 0
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran fall_$bit trig v(clk) val=$&half rise=1 from=69n targ v(dout$bit) val=$&half fall=1 from=70n to=90n
+  meas tran rise_$bit trig v(clk) val=$&half rise=1 from=89n targ v(dout$bit) val=$&half rise=1 from=90n to=110n
+  if fall_$bit > slowest
+    let slowest = fall_$bit
+  end
+  if rise_$bit > slowest
+    let slowest = rise_$bit
+  end
+end
+
+* clock fall to sae and to the slowest output
+meas tran clk_fall when v(clk)=$&half fall=1 from=75n
+meas tran sae_rise when v(xmacro.sae)=$&half rise=1 from=75n
+let t_ns = slowest * 1e9
+let clk_fall_to_dout_ns = (slowest - (clk_fall - 70n)) * 1e9
+let clk_fall_to_sae_ns = (sae_rise - clk_fall) * 1e9
+echo "t_ns = $&t_ns"
+echo "clk_fall_to_dout_ns = $&clk_fall_to_dout_ns"
+echo "clk_fall_to_sae_ns = $&clk_fall_to_sae_ns"
 rusage totalcputime
 .endc
 .end

@@ -8,19 +8,29 @@
 .ic v(vpw)=-0.6
 .include macro_released.spice
 
-.option gmin=1e-15
-.save v(xmacro.sae) v(vpw) v(xmacro.wl0)
+.option gmin=1e-15 klu
+.save v(xmacro.sae) v(vpw) v(vdd) v(xmacro.wl0)
 .save v(xmacro.xarray.xcol0.bl) v(xmacro.xarray.xcol0.blb) v(xmacro.xarray.xcol15.bl) v(xmacro.xarray.xcol15.blb)
 
-* differential at the sense edge of the read of row 0
-.meas tran t_sae when v(xmacro.sae)={vdd/2} rise=1 from=50n
-.meas tran dv_first find par('v(xmacro.xarray.xcol0.blb)-v(xmacro.xarray.xcol0.bl)') at=t_sae
-.meas tran dv_last find par('v(xmacro.xarray.xcol15.blb)-v(xmacro.xarray.xcol15.bl)') at=t_sae
-.meas tran vpw_at_sense find v(vpw) at=t_sae
-.meas tran dv_mv param='1000*min(dv_first,dv_last)'
-
 .control
-run
+tran 1n 100n
+
+* differential at the sense edge of the read of row 0
+meas tran supply find v(vdd) at=1n
+let half = supply / 2
+let first = v(xmacro.xarray.xcol0.blb) - v(xmacro.xarray.xcol0.bl)
+let last = v(xmacro.xarray.xcol15.blb) - v(xmacro.xarray.xcol15.bl)
+meas tran t_sae when v(xmacro.sae)=$&half rise=1 from=50n
+meas tran dv_first find first when v(xmacro.sae)=$&half rise=1 from=50n
+meas tran dv_last find last when v(xmacro.sae)=$&half rise=1 from=50n
+meas tran vpw_at_sense find v(vpw) when v(xmacro.sae)=$&half rise=1 from=50n
+
+* report the smaller of the two columns
+let dv_mv = 1000 * dv_first
+if dv_last < dv_first
+  let dv_mv = 1000 * dv_last
+end
+echo "dv_mv = $&dv_mv"
 rusage totalcputime
 .endc
 .end

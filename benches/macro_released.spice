@@ -2,7 +2,7 @@
 * Both release flops start set, so the regulated well set by .ic is not clamped to ground in the first cycles.
 * High nodes start at 1.6 V, inside every corner's supply, because .ic takes no expression.
 * The names are the inner nodes of the kit's dfrtp_1: a_1283_21# is the inverse of Q, and the master holds D.
-.ic v(xmacro.xctrl.clamp_seen)=1.6 v(xmacro.xctrl.clamp_rel)=1.6
+.ic v(xmacro.xctrl.clamp_seen)=1.6 v(xmacro.clamp_rel)=1.6
 .ic v(xmacro.xctrl.xclamp_sync.a_1283_21#)=0 v(xmacro.xctrl.xclamp_sync.a_1108_47#)=1.6
 .ic v(xmacro.xctrl.xclamp_sync.a_543_47#)=0 v(xmacro.xctrl.xclamp_sync.a_761_289#)=1.6
 .ic v(xmacro.xctrl.xclamp_reg.a_1283_21#)=0 v(xmacro.xctrl.xclamp_reg.a_1108_47#)=1.6

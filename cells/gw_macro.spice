@@ -54,6 +54,10 @@ xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15 sae
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdda vdd vss vpw gw_array
 
+* array well junction
+* The p-well to deep n-well junction is a capacitor, because the kit's well diode adds numerical current through its near-zero series resistance.
+cwell_array vpw vdd 0.27p ; junction estimate, 272 cells of 2.5 by 1.6 um with their edge at 2 V reverse
+
 * well bias
 xbias clk phase code0 code1 code2 code3 clamp_rel vref vpw vdd vss gw_bias
 

@@ -32,7 +32,7 @@ Findings
      - high
      - At ss and fs, -40 C, 16 replica cells droop the bitline by under 1 uV in 1 us, below what gmin and vntol resolve, so no model can agree within 20%.
      - Droop is RBL minus RREF from 10 ns after release, the replica bench runs with gmin and abstol of 1e-18, and under 1 mV the transistor figure is the integrated RBL current over C_RBL.
-     - droop bench prints both figures; the model bench at ss and fs with gmin 1e-15 and 1e-18 is not built yet.
+     - droop bench prints both figures. It runs with gmin 1e-18 but abstol 1e-16, because the dose devices' gate-shift sources stop the time step at 1e-18. The model bench is not built yet.
      - partly
    * - R4
      - high
@@ -99,8 +99,8 @@ Calibration and sequencing cases
    * - C1
      - medium
      - At tt 105 C the reference droops only about 3.6 mV in the window. A release step of 3 mV lets a replica pass at 3.7 times the zero-dose leakage, so the search stops a few codes early on every die before any offset scatter.
-     - Keep the release step just above the comparator's residual offset, and size the RREF leakers so that leakage plus step equals the twice-zero-dose droop at 105 C. Auto-zero of gw_dcmp during precharge is to be weighed with the calibration logic.
-     - droop bench prints the droop with and without the step; the model's systematic shift is not built yet.
+     - Keep the release step just above the comparator's residual offset, and size the RREF leakers so that leakage plus step equals the twice-zero-dose droop at 105 C. The step is 3.6 mV with its source at vref/8. Auto-zero was not added, because a StrongARM has no linear phase in which to store its offset.
+     - droop bench prints the step and the droop from 10 ns after release. The comparator's mismatch offset, the step tap in the macro and the model's systematic shift are not built yet.
      - partly
    * - C2
      - high
@@ -111,8 +111,8 @@ Calibration and sequencing cases
    * - C3
      - medium
      - RBL has 16 access drains in the well but RREF has none, so pump ripple moves RBL alone by about 2 mV against a reference droop of 3.6 mV.
-     - A kit capacitor from RREF to the well matches RBL's junction capacitance to the well.
-     - One replica window on the pumped well, and the residual coupling in the model, are not built yet.
+     - Two of the smallest kit vpp capacitors from RREF to the well (1.55 fF) match RBL's 1.56 fF of junction to the well at tt, -0.6 V.
+     - droop prints both lines' well capacitance. One replica window on the pumped well, and the residual coupling in the model, are not built yet.
      - partly
    * - C4
      - high
@@ -123,6 +123,6 @@ Calibration and sequencing cases
    * - C5
      - medium
      - If the comparator strobe and the logic's capture share one edge, each trial reads the previous decision.
-     - gw_dcmp decides on the strobe's rise, and the logic captures leaky one clk later.
+     - gw_dcmp decides on the strobe's rise, within 0.31 to 1.19 ns in the droop runs at tt, ss and ff, and the logic captures leaky one clk later.
      - One trial of the calibration logic with the transistor replica; the calibration logic is not built yet.
      - no

@@ -1,4 +1,5 @@
 # Function bench stimulus and read-back tests
+import re
 import sys
 from pathlib import Path
 
@@ -116,22 +117,20 @@ def test_bldiff_states_oppose_the_selected_cell():
 
 
 def test_access_reads_swing_every_bit_both_ways():
+    print("words 0, 1 and 2 hold ones, zeros and ones")
     states = macro_stimulus.cell_states("access")
     assert all(states[(column, 0)] == 1 and states[(column, 1)] == 0 and states[(column, 2)] == 1 for column in range(16))
-    text = macro_stimulus.stimulus("access")
-    falls = [line for line in text.splitlines() if line.startswith(".meas tran t_c3_")]
-    rises = [line for line in text.splitlines() if line.startswith(".meas tran t_c4_")]
-    assert len(falls) == len(rises) == 16
-    assert all(" fall=1 " in line for line in falls) and all(" rise=1 " in line for line in rises)
-    assert "slowest param='max(" in text
+    assert [operation for operation, _, _ in macro_stimulus.cycles("access")][2:5] == ["read"] * 3
 
 
-def test_every_bench_stops_after_its_last_cycle():
+def test_every_deck_stops_after_its_last_cycle():
+    print("each macro deck runs its transient exactly to the stimulus end")
     for bench in macro_stimulus.BENCHES:
-        text = macro_stimulus.stimulus(bench)
-        stop = float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[2].rstrip("n"))
+        deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+        stops = re.findall(r"(?m)^\s*tran\s+\S+\s+([\d.]+)n\s*$", deck)
+        assert stops == [f"{macro_stimulus.stop_ns(bench):g}"], bench
         last = max((sample for _, _, _, sample in macro_stimulus.reads(bench)), default=0)
-        assert stop >= macro_stimulus.rise_ns(len(macro_stimulus.cycles(bench)) - 1) and stop > last
+        assert macro_stimulus.stop_ns(bench) > last
 
 
 def test_unknown_bench_fails():
