@@ -14,15 +14,15 @@
 .save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
 .control
-tran 1n 140n
+tran 1n 200n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 
-* time every output from its clock rise: zeros read at 70 ns, ones at 90 ns
+* time every output from its clock rise: zeros read at 130 ns, ones at 150 ns
 let slowest = 0
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran fall_$bit trig v(clk) val=$&half rise=1 from=69n targ v(dout$bit) val=$&half fall=1 from=70n to=90n
-  meas tran rise_$bit trig v(clk) val=$&half rise=1 from=89n targ v(dout$bit) val=$&half rise=1 from=90n to=110n
+  meas tran fall_$bit trig v(clk) val=$&half rise=1 from=129n targ v(dout$bit) val=$&half fall=1 from=130n to=150n
+  meas tran rise_$bit trig v(clk) val=$&half rise=1 from=149n targ v(dout$bit) val=$&half rise=1 from=150n to=170n
   if fall_$bit > slowest
     let slowest = fall_$bit
   end
@@ -32,10 +32,10 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * clock fall to sae and to the slowest output
-meas tran clk_fall when v(clk)=$&half fall=1 from=75n
-meas tran sae_rise when v(xmacro.sae)=$&half rise=1 from=75n
+meas tran clk_fall when v(clk)=$&half fall=1 from=135n
+meas tran sae_rise when v(xmacro.sae)=$&half rise=1 from=135n
 let t_ns = slowest * 1e9
-let clk_fall_to_dout_ns = (slowest - (clk_fall - 70n)) * 1e9
+let clk_fall_to_dout_ns = (slowest - (clk_fall - 130n)) * 1e9
 let clk_fall_to_sae_ns = (sae_rise - clk_fall) * 1e9
 echo "t_ns = $&t_ns"
 echo "clk_fall_to_dout_ns = $&clk_fall_to_dout_ns"

@@ -8,7 +8,7 @@
 .ic v(vpw)=-0.6
 .include macro_released.spice
 
-.option gmin=1e-15 klu
+.option klu
 .save v(xmacro.sae) v(vpw) v(vdd) v(xmacro.wl0)
 .save v(xmacro.xarray.xcol0.bl) v(xmacro.xarray.xcol0.blb) v(xmacro.xarray.xcol15.bl) v(xmacro.xarray.xcol15.blb)
 

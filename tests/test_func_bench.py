@@ -117,10 +117,11 @@ def test_bldiff_states_oppose_the_selected_cell():
 
 
 def test_access_reads_swing_every_bit_both_ways():
-    print("words 0, 1 and 2 hold ones, zeros and ones")
-    states = macro_stimulus.cell_states("access")
-    assert all(states[(column, 0)] == 1 and states[(column, 1)] == 0 and states[(column, 2)] == 1 for column in range(16))
-    assert [operation for operation, _, _ in macro_stimulus.cycles("access")][2:5] == ["read"] * 3
+    print("ones, zeros and ones are written, then read back in that order")
+    plan = macro_stimulus.cycles("access")
+    assert plan[2:8] == [("write", 0, 0xFFFF), ("write", 1, 0), ("write", 2, 0xFFFF),
+                         ("read", 0, 0xFFFF), ("read", 1, 0), ("read", 2, 0xFFFF)]
+    assert macro_stimulus.cell_states("access") == {}
 
 
 def test_every_deck_stops_after_its_last_cycle():

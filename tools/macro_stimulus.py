@@ -36,7 +36,9 @@ def cycles(bench="func"):
     elif bench == "bldiff":
         plan += [("read", 0, 0)]
     elif bench == "access":
-        plan += [("read", 0, ALL_ONES), ("read", 1, 0), ("read", 2, ALL_ONES)]
+        words = [ALL_ONES, 0, ALL_ONES]
+        plan += [("write", address, word) for address, word in enumerate(words)]
+        plan += [("read", address, word) for address, word in enumerate(words)]
     elif bench == "standby":
         plan += [("idle", 0, 0)] * 60
     else:
@@ -49,9 +51,6 @@ def cell_states(bench):
     if bench == "bldiff":
         # selected row 0 reads 0 against 15 cells of 1 on each column
         return {(column, row): int(row != 0) for column in range(BITS) for row in range(WORDS)}
-    if bench == "access":
-        words = {0: ALL_ONES, 1: 0, 2: ALL_ONES}
-        return {(column, row): (words.get(row, 0) >> column) & 1 for column in range(BITS) for row in range(WORDS)}
     return {}
 
 
