@@ -48,3 +48,18 @@ Well diodes gave numerical current
 
 Pump nodes start near vdd
     An operating point leaves the capacitor-only pump nodes (boost, flying and switch-body nodes) near vdd, which is no state the pump can reach. Every bench that holds the pump starts them at 0 V by .ic, as after a clamped start.
+
+Macro transient ran twice
+    A deck with both a ``.tran`` line and ``run`` in its control section is simulated twice by ngspice in batch mode, which doubled the cost of the function bench. The macro decks now start their transient from the control section alone.
+
+Parameter measures failed at exit
+    ngspice evaluates the netlist's measures again when a batch run ends, and a ``.meas ... param=`` line then fails to substitute its own result, so the figure read as failed. The macro decks now take their figures with control-section ``meas`` and ``let``, and keep netlist measures only for plain samples.
+
+Forced cell states stalled the operating point at ss
+    The access bench first set its three words by ``.ic`` on 512 storage nodes. At ss, -40 C the operating point was still in gmin stepping after 12 minutes. The bench now writes the three words before reading them, and its operating point converges at once.
+
+Initial condition on a port net
+    ``.ic`` on ``xmacro.xctrl.clamp_rel`` was ignored with a warning, because clamp_rel is a port of gw_ctrl and has no node of its own at that level. Initial conditions name a net at the level where it is internal (``xmacro.clamp_rel``).
+
+Initial conditions with expressions
+    ``.ic v(node)={vdd}`` with two such values on one line failed to parse. Forced high levels are written as 1.6 V, inside every corner's supply.

@@ -26,7 +26,27 @@ Every block is hand-written SPICE on the SKY130 kit and simulated in ngspice. Th
 
 ## Results
 
-RESULTS_TABLE
+Figures come from `signoff run signoff/grudge_well.toml` on commit 1f2e368 (2026-12-20), simulated from the schematics with estimated junction areas and wire loads. No row is judged on an extracted layout yet, because the column is not drawn. Each figure is the worst over the corners that the row names, with the dose model at its higher level (edge threshold lowered by 200 mV).
+
+| Row | Limit | Figure | Worst corner | From |
+|---|---|---|---|---|
+| function_typical | 512 bits | 512 bits | tt | schematic |
+| function | 512 bits | 512 bits | every corner | schematic |
+| hold_leakage_ratio | at most 0.3333 | 0.223 | fs, 105 C | schematic |
+| read_current_ratio | at least 0.75 | 0.864 | ss | schematic |
+| bitline_differential | at least 120 mV | 1669 mV | ss, 105 C | schematic (extracted not yet) |
+| sense_offset_sigma | at most 15 mV | SAOFF_FIGURE | SAOFF_CORNER, 30 seeds | schematic (extracted not yet) |
+| read_access | at most 14 ns | 11.12 ns | ss | schematic (extracted not yet) |
+| well_settle_time | at most 3 us | SETTLE_FIGURE | SETTLE_CORNER | schematic |
+| well_ripple | at most 30 mV | RIPPLE_FIGURE | RIPPLE_CORNER | schematic |
+| standby_current | at most 40 uA | STANDBY_FIGURE | tt | schematic |
+| model_droop_agreement | at most 20% | not built | | model |
+| calibration_yield (stretch) | at least 90% | not built | | model |
+| logic_bench, logic_reset, flow rows | 0 failures, no negative slack | not built | | logic |
+
+Open items, with their reasons, are listed in `signoff/pending`, and CI prints that list.
+
+Read access splits into the 10 ns high phase of the clock and 1.07 ns from clock fall to the slowest output at ss (0.80 ns of it to sae). The largest well envelope against target is SETTLE_ENVELOPE.
 
 ## Commands
 
