@@ -1,6 +1,8 @@
 # grudge-well
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# Each whole-macro run holds about 3.6 GB, so five at once fit in 24 GB.
+SIGNOFF_JOBS ?= 5
 CONFIG = signoff/grudge_well.toml
 ARRAY_NETS = --bl 'xmacro.xarray.xcol{col}.bl' --blb 'xmacro.xarray.xcol{col}.blb' --wl 'xmacro.wl{row}' \
 	--q 'xmacro.xarray.xcol{col}.q{row}' --qb 'xmacro.xarray.xcol{col}.qb{row}' --vss vss --vpw vpw
@@ -23,7 +25,7 @@ test:
 
 signoff:
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		echo "signoff run $$config"; $(SIGNOFF) run $$config || status=1; done; exit $$status
+		echo "signoff run $$config"; $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || status=1; done; exit $$status
 
 # generated bench files
 STIMULI = $(foreach bench,func bldiff access standby,benches/$(bench)_stimulus.spice)

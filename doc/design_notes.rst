@@ -63,3 +63,6 @@ Initial condition on a port net
 
 Initial conditions with expressions
     ``.ic v(node)={vdd}`` with two such values on one line failed to parse. Forced high levels are written as 1.6 V, inside every corner's supply.
+
+Sign-off runs killed for memory
+    The first whole sign-off ran eight simulations at once, and the kernel killed all five function runs for lack of memory. Each whole-macro ngspice run holds about 3.6 GB, most of it the kit's device instances. The Makefile now runs signoff with five workers (SIGNOFF_JOBS), which fit in 24 GB.
