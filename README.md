@@ -26,7 +26,7 @@ Every block is hand-written SPICE on the SKY130 kit and simulated in ngspice. Th
 
 ## Results
 
-Figures come from `signoff run signoff/grudge_well.toml` on commit 1f2e368 (2026-12-20), simulated from the schematics with estimated junction areas and wire loads. No row is judged on an extracted layout yet, because the column is not drawn. Each figure is the worst over the corners that the row names, with the dose model at its higher level (edge threshold lowered by 200 mV).
+Figures come from `signoff run signoff/grudge_well.toml` on commit 1f2e368 (2026-12-20), whose circuits and benches are those of this version. Every figure is simulated from the schematics with estimated junction areas and wire loads. No row is judged on an extracted layout yet, because the column is not drawn. Each figure is the worst over the corners that the row names, with the dose model at its higher level (edge threshold lowered by 200 mV). That run was stopped after the settle bench, so the standby figure comes from a shorter run of the same deck (mean over 100 to 300 ns instead of 200 to 1200 ns), and sense_offset_sigma is given for the three corners whose 30 seeds had finished.
 
 | Row | Limit | Figure | Worst corner | From |
 |---|---|---|---|---|
@@ -35,18 +35,20 @@ Figures come from `signoff run signoff/grudge_well.toml` on commit 1f2e368 (2026
 | hold_leakage_ratio | at most 0.3333 | 0.223 | fs, 105 C | schematic |
 | read_current_ratio | at least 0.75 | 0.864 | ss | schematic |
 | bitline_differential | at least 120 mV | 1669 mV | ss, 105 C | schematic (extracted not yet) |
-| sense_offset_sigma | at most 15 mV | SAOFF_FIGURE | SAOFF_CORNER, 30 seeds | schematic (extracted not yet) |
+| sense_offset_sigma | at most 15 mV | 9.96 mV | ff (tt, ss and ff run), 30 seeds | schematic (extracted not yet) |
 | read_access | at most 14 ns | 11.12 ns | ss | schematic (extracted not yet) |
-| well_settle_time | at most 3 us | SETTLE_FIGURE | SETTLE_CORNER | schematic |
-| well_ripple | at most 30 mV | RIPPLE_FIGURE | RIPPLE_CORNER | schematic |
-| standby_current | at most 40 uA | STANDBY_FIGURE | tt | schematic |
+| well_settle_time | at most 3 us | 1.34 us | fs, code 15 | schematic |
+| well_ripple | at most 30 mV | 28.2 mV | ss, code 0 | schematic |
+| standby_current | at most 40 uA | 15.7 uA | tt (short run) | schematic |
 | model_droop_agreement | at most 20% | not built | | model |
 | calibration_yield (stretch) | at least 90% | not built | | model |
 | logic_bench, logic_reset, flow rows | 0 failures, no negative slack | not built | | logic |
 
 Open items, with their reasons, are listed in `signoff/pending`, and CI prints that list.
 
-Read access splits into the 10 ns high phase of the clock and 1.07 ns from clock fall to the slowest output at ss (0.80 ns of it to sae). The largest well envelope against target is SETTLE_ENVELOPE.
+Read access splits into the 10 ns high phase of the clock and 1.07 ns from clock fall to the slowest output at ss (0.80 ns of it to sae). The well stays within +12.4 mV and -17.1 mV of its target once settled (ss), against the 25 mV settling band. Standby current splits into 13.7 uA from vdd, 2.0 uA from vref (the divider) and under 0.01 uA from vdda.
+
+A whole `signoff run` is about 400 CPU-minutes of simulation. Each whole-macro function run takes 25 to 33 minutes, and each whole-macro run holds about 3.6 GB, so the Makefile runs five at once. The wall time of a whole sign-off on an 8-core, 24 GB machine is estimated at 90 minutes; no whole run had finished when this table was written.
 
 ## Commands
 
