@@ -20,7 +20,7 @@ Findings
      - high
      - Level shifters, divider switches and the clamp swing between vdd and the well. At ff 1.98 V and code 15 a 1.8 V NMOS there would see 2.58 V from gate to source, and the pump's flying nodes reach 2 vdd minus the well voltage.
      - Every device spanning the vdd and well domains, and every pump switch, is nfet_g5v0d10v5 or pfet_g5v0d10v5.
-     - func and settle print a bound on the largest terminal voltage of the 1.8 V devices they watch. Both bounds are still above vdd (settle 2.07 to 2.14 V at tt), so the finding stays open in the pending list.
+     - func and settle print a bound on the largest terminal voltage of the 1.8 V devices they watch. Both bounds are still above vdd (settle 2.07 to 2.14 V at tt on the schematic, in the sign-off run of commit 1f2e368), so the finding stays open in the pending list.
      - yes, open
    * - R2
      - high
@@ -80,7 +80,7 @@ Findings
      - high
      - In the cross-coupled negative pump an output NMOS with its body at the well is forward-biased by about 1.2 V when its flying node swings to -vdd.
      - The output switches keep their bodies at the lower terminal through two body-switch NMOS in their own isolated p-well; the VSS-side switches are PMOS.
-     - settle prints the largest forward bias of any junction in gw_pump. It is 0.68 to 0.72 V while running at tt, so the finding stays open in the pending list.
+     - settle prints the largest forward bias of any junction in gw_pump. It is 0.68 to 0.72 V while running at tt on the schematic (sign-off run of commit 1f2e368), so the finding stays open in the pending list.
      - yes, open
 
 Calibration and sequencing cases
