@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the macro: what failed, the cause, and the fix.
+Each entry is a design failure met while building the macro: what failed, the cause, and the fix. Every figure here comes from ngspice runs of the schematics.
 
 Sense-amplifier decision read too early
     saoff at ss, -40 C gave a false offset of +6.2 mV at nominal matching. Within a few millivolts of balance the latch sits near 0.7 V for more than 1 ns, and the bench read dout 1.2 ns after sae. The bench now reads the decision 3 ns after sae, and the nominal offset is 0.2 mV. A real read sees far more than 120 mV, so only metastable inputs are affected.
