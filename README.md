@@ -26,7 +26,7 @@ Every block is hand-written SPICE on the SKY130 kit and simulated in ngspice. Th
 
 ## Results
 
-Figures come from `signoff run signoff/grudge_well.toml` on commit 1f2e368 (2026-12-20), whose circuits and benches are those of this version. Every figure is simulated from the schematics with estimated junction areas and wire loads. No row is judged on an extracted layout yet, because the column is not drawn. Each figure is the worst over the corners that the row names, with the dose model at its higher level (edge threshold lowered by 200 mV). That run was stopped after the settle bench, so the standby figure comes from a shorter run of the same deck (mean over 100 to 300 ns instead of 200 to 1200 ns), and sense_offset_sigma is given for the three corners whose 30 seeds had finished.
+Figures come from `signoff run signoff/grudge_well.toml` on commit 1f2e368 (2026-12-20), whose circuits and benches are those of this version. Every figure is simulated from the schematics with estimated junction areas and wire loads. No row is judged on an extracted layout yet, because the column is not drawn. Each figure is the worst over the corners that the row names, with the dose model at its higher level (edge threshold lowered by 200 mV). That run was stopped after the settle bench, so the standby figure comes from a shorter run of the same deck (mean over 100 to 300 ns instead of 200 to 1200 ns). The bitline_differential and sense_offset_sigma figures come from the `.ci/run` of commit 313afbf, which had finished those rows at every corner when this table was written.
 
 | Row | Limit | Figure | Worst corner | From |
 |---|---|---|---|---|
@@ -34,8 +34,8 @@ Figures come from `signoff run signoff/grudge_well.toml` on commit 1f2e368 (2026
 | function | 512 bits | 512 bits | every corner | schematic |
 | hold_leakage_ratio | at most 0.3333 | 0.223 | fs, 105 C | schematic |
 | read_current_ratio | at least 0.75 | 0.864 | ss | schematic |
-| bitline_differential | at least 120 mV | 1669 mV | ss, 105 C | schematic (extracted not yet) |
-| sense_offset_sigma | at most 15 mV | 9.96 mV | ff (tt, ss and ff run), 30 seeds | schematic (extracted not yet) |
+| bitline_differential | at least 120 mV | 1668 mV | fs, 105 C | schematic (extracted not yet) |
+| sense_offset_sigma | at most 15 mV | 9.96 mV | ff, 30 seeds | schematic (extracted not yet) |
 | read_access | at most 14 ns | 11.12 ns | ss | schematic (extracted not yet) |
 | well_settle_time | at most 3 us | 1.34 us | fs, code 15 | schematic |
 | well_ripple | at most 30 mV | 28.2 mV | ss, code 0 | schematic |
