@@ -215,8 +215,10 @@ let pullup_reverse_na = pullup_reverse * scale
 let periphery_zero_na = leak_zero_na - channel_zero_na - edge_zero_na - junction_zero_na - pullup_zero_na
 let periphery_reverse_na = leak_reverse_na - channel_reverse_na - edge_reverse_na - junction_reverse_na - pullup_reverse_na
 * fail if the overlay missed the cells or the parts exceed the total
-if tran1.edge_zero lt 1e-13
-  echo "Error: the dose edge devices carry no current"
+* The edge check is relative, because cold leakage sits near the simulator's floor. An edge device
+* of a fifth of the width leaks above half its channel's current once its threshold is lowered at all.
+if tran1.edge_zero lt 0.5 * tran1.channel_zero
+  echo "Error: the dose edge devices carry less than half the channel current"
 end
 if periphery_zero_na lt -0.01 * leak_zero_na or periphery_reverse_na lt -0.01 * leak_reverse_na
   echo "Error: the cell parts exceed the measured I(vdda)"
