@@ -8,13 +8,16 @@
 .ic v(vpw)=-0.6
 .include macro_released.spice
 
-.option klu
+.option klu bypass=1
 .save v(clk) v(vdd) v(xmacro.sae)
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
 .control
-tran 1n 200n
+* start from the initial conditions
+* The whole macro's operating point takes about 11 CPU-minutes of gmin stepping, so it is skipped. Every node
+* without an initial condition starts at 0 V, as just after power-up, and settles within the idle cycles.
+tran 1n 200n uic
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 

@@ -8,12 +8,15 @@
 .ic v(vpw)=-0.6
 .include macro_released.spice
 
-.option klu
+.option klu bypass=1
 .save v(xmacro.sae) v(vpw) v(vdd) v(xmacro.wl0)
 .save v(xmacro.xarray.xcol0.bl) v(xmacro.xarray.xcol0.blb) v(xmacro.xarray.xcol15.bl) v(xmacro.xarray.xcol15.blb)
 
 .control
-tran 1n 100n
+* start from the initial conditions
+* The whole macro's operating point takes about 11 CPU-minutes of gmin stepping, so it is skipped. Every node
+* without an initial condition starts at 0 V, as just after power-up, and settles within the idle cycles.
+tran 1n 100n uic
 
 * differential at the sense edge of the read of row 0
 meas tran supply find v(vdd) at=1n

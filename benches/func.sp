@@ -8,15 +8,23 @@
 .ic v(vpw)=-0.6
 .include macro_released.spice
 
-.option klu
-.save v(clk) v(vpw) v(vdd)
+.option klu bypass=1
+.save v(clk) v(vpw) v(vdd) i(vvdda)
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 .save v(xmacro.xarray.xcol0.bl) v(xmacro.xarray.xcol0.blb) v(xmacro.xarray.xcol0.q0) v(xmacro.xarray.xcol0.qb0)
 .save v(xmacro.wl0) v(xmacro.code3) v(xmacro.clamp_rel)
 
 .control
-tran 1n 1360n
+* start from the initial conditions
+* The whole macro's operating point takes about 11 CPU-minutes of gmin stepping, so it is skipped. Every node
+* without an initial condition starts at 0 V, as just after power-up, and settles within the idle cycles.
+tran 1n 1360n uic
+
+* array current at the first clock edge
+meas tran i_vdda_first find i(vvdda) at=10n
+let vdda_first_edge_ua = -1e6 * i_vdda_first
+echo "vdda_first_edge_ua = $&vdda_first_edge_ua"
 
 * well during the run
 meas tran vpw_max max v(vpw) from=100n to=1300n

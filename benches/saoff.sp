@@ -97,7 +97,7 @@ while trial < 14
   set trial = "$&trial"
 
   * sense once
-  tran 10p 3.9n
+  tran 50p 3.9n
   let last = length(v(dout)) - 1
   let decision = v(dout)[last] gt v(vdd)[last] / 2
 

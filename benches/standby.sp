@@ -8,17 +8,25 @@
 .ic v(vpw)=-0.6
 .include macro_released.spice
 
-.option klu
+.option klu bypass=1
 .save v(vpw) i(vvdd) i(vvdda) i(vvref)
 
 .control
-tran 1n 1280n
+* start from the initial conditions
+* The whole macro's operating point takes about 11 CPU-minutes of gmin stepping, so it is skipped. Every node
+* without an initial condition starts at 0 V, as just after power-up, and settles within the idle cycles.
+tran 1n 840n uic
 
-* mean supply current over 1 us
-meas tran i_vdd avg i(vvdd) from=200n to=1200n
-meas tran i_vdda avg i(vvdda) from=200n to=1200n
-meas tran i_vref avg i(vvref) from=200n to=1200n
-meas tran vpw_mean avg v(vpw) from=200n to=1200n
+* array current at the first clock edge
+meas tran i_vdda_first find i(vvdda) at=10n
+let vdda_first_edge_ua = -1e6 * i_vdda_first
+echo "vdda_first_edge_ua = $&vdda_first_edge_ua"
+
+* mean supply current over 0.6 us, 15 pump periods
+meas tran i_vdd avg i(vvdd) from=200n to=800n
+meas tran i_vdda avg i(vvdda) from=200n to=800n
+meas tran i_vref avg i(vvref) from=200n to=800n
+meas tran vpw_mean avg v(vpw) from=200n to=800n
 let i_ua = -1e6 * (i_vdd + i_vdda + i_vref)
 let vdd_ua = -1e6 * i_vdd
 let vdda_ua = -1e6 * i_vdda

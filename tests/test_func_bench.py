@@ -121,14 +121,39 @@ def test_access_reads_swing_every_bit_both_ways():
     plan = macro_stimulus.cycles("access")
     assert plan[2:8] == [("write", 0, 0xFFFF), ("write", 1, 0), ("write", 2, 0xFFFF),
                          ("read", 0, 0xFFFF), ("read", 1, 0), ("read", 2, 0xFFFF)]
-    assert macro_stimulus.cell_states("access") == {}
+
+
+def test_every_cell_starts_from_a_set_state():
+    print("every macro bench sets all 256 cells by .ic, since the decks start without an operating point")
+    for bench in ("func", "access", "standby", "bldiff"):
+        text = macro_stimulus.stimulus(bench)
+        assert text.count(".ic v(xmacro.xarray.") == 256
+        assert ".nodeset" not in text
+
+
+def test_written_cells_start_opposite_their_first_write():
+    print("func starts from the complement of its first checkerboard, so every cell must flip")
+    states = macro_stimulus.cell_states("func")
+    for column in range(16):
+        for row in range(16):
+            written = (macro_stimulus.checkerboard(row) >> column) & 1
+            assert states[(column, row)] == 1 - written
+    print("access starts rows 0 to 2 opposite the words it writes there")
+    states = macro_stimulus.cell_states("access")
+    assert all(states[(column, 0)] == 0 and states[(column, 1)] == 1 and states[(column, 2)] == 0
+               for column in range(16))
+    print("standby, which writes nothing, holds a checkerboard")
+    states = macro_stimulus.cell_states("standby")
+    assert states[(0, 0)] == 0 and states[(0, 1)] == 1 and states[(1, 0)] == 1
+    text = macro_stimulus.stimulus("standby")
+    assert ".ic v(xmacro.xarray.xcol0.q1)=1.6 v(xmacro.xarray.xcol0.qb1)=0" in text
 
 
 def test_every_deck_stops_after_its_last_cycle():
-    print("each macro deck runs its transient exactly to the stimulus end")
+    print("each macro deck runs its transient exactly to the stimulus end, from its initial conditions")
     for bench in macro_stimulus.BENCHES:
         deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-        stops = re.findall(r"(?m)^\s*tran\s+\S+\s+([\d.]+)n\s*$", deck)
+        stops = re.findall(r"(?m)^\s*tran\s+\S+\s+([\d.]+)n\s+uic\s*$", deck)
         assert stops == [f"{macro_stimulus.stop_ns(bench):g}"], bench
         last = max((sample for _, _, _, sample in macro_stimulus.reads(bench)), default=0)
         assert macro_stimulus.stop_ns(bench) > last

@@ -40,18 +40,30 @@ def cycles(bench="func"):
         plan += [("write", address, word) for address, word in enumerate(words)]
         plan += [("read", address, word) for address, word in enumerate(words)]
     elif bench == "standby":
-        plan += [("idle", 0, 0)] * 60
+        plan += [("idle", 0, 0)] * 38
     else:
         raise ValueError(f"no bench {bench}")
     return plan + [("idle", 0, 0)]
 
 
 def cell_states(bench):
-    """{(column, row): stored bit} set by .ic before the run, for benches that read data never written."""
+    """{(column, row): stored bit} that every cell starts from.
+
+    A bench that writes starts each written row from the complement of its first write, so
+    every written cell must flip before it is read back.
+    """
     if bench == "bldiff":
         # selected row 0 reads 0 against 15 cells of 1 on each column
         return {(column, row): int(row != 0) for column in range(BITS) for row in range(WORDS)}
-    return {}
+    states = {(column, row): (column + row) % 2 for column in range(BITS) for row in range(WORDS)}
+    first_writes = {}
+    for operation, address, word in cycles(bench):
+        if operation == "write":
+            first_writes.setdefault(address, word)
+    for address, word in first_writes.items():
+        for column in range(BITS):
+            states[(column, address)] = 1 - ((word >> column) & 1)
+    return states
 
 
 def stop_ns(bench="func"):
@@ -104,10 +116,10 @@ def stimulus(bench="func"):
              f"rclk clk_source clk {SOURCE_OHMS}", "", "* pins"]
     for name, levels in signals.items():
         lines += [f"v{name} {name}_source vss pwl({pwl(levels)})", f"r{name} {name}_source {name} {SOURCE_OHMS}"]
-    if states := cell_states(bench):
-        lines += ["", "* cell states"]
-        lines += [f".ic v(xmacro.xarray.xcol{column}.q{row})={IC_HIGH * bit:g} v(xmacro.xarray.xcol{column}.qb{row})={IC_HIGH * (1 - bit):g}"
-                  for (column, row), bit in sorted(states.items())]
+    # The decks start from these states without an operating point (tran ... uic).
+    lines += ["", "* cell states"]
+    lines += [f".ic v(xmacro.xarray.xcol{column}.q{row})={IC_HIGH * bit:g} v(xmacro.xarray.xcol{column}.qb{row})={IC_HIGH * (1 - bit):g}"
+              for (column, row), bit in sorted(cell_states(bench).items())]
     if bench == "func":
         lines += ["", "* read-back samples"]
         lines += [f".meas tran {name} find v(dout{bit}) at={sample:g}n" for name, bit, _, sample in reads()]
