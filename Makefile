@@ -9,7 +9,7 @@ ARRAY_NETS = --bl 'xmacro.xarray.xcol{col}.bl' --blb 'xmacro.xarray.xcol{col}.bl
 REPLICA_NETS = --columns 1 --rows 16 --tag replica --bl 'xmacro.xreplica.rbl' --blb vdda --wl vss \
 	--q 'xmacro.xreplica.q{row}' --qb vdda --vss vss --vpw vpw
 
-.PHONY: all func check test signoff generated
+.PHONY: all func check test signoff generated powerup crossings cellmargin
 
 all: func
 
@@ -26,6 +26,22 @@ test:
 signoff:
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || status=1; done; exit $$status
+
+# power-up, clock stop and code steps of the well bias, outside CI
+powerup:
+	$(SIGNOFF) sim $(CONFIG) powerup codestep --corner ss -j 2 --out build/powerup_ss
+	$(SIGNOFF) sim $(CONFIG) powerup codestep --corner ff --at vdd=1.62 -j 2 --out build/powerup_ff
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS = benches/crossings.toml
+crossings:
+	$(SIGNOFF) sim $(CROSSINGS) iread leak saoff settle access --samples 5 -j 4 \
+		--corner ff_low_supply,ss_rc_low,ff_rc_high --out build/crossings
+	$(SIGNOFF) sim $(CONFIG) leak --corner ss,fs --at temp=-40 --out build/crossings_cold
+
+# read disturb and write of the cell with mismatch, at both well levels, outside CI
+cellmargin:
+	$(SIGNOFF) sim $(CROSSINGS) rdisturb cwrite --samples 30 -j 4 --out build/cellmargin
 
 # generated bench files
 STIMULI = $(foreach bench,func bldiff access standby,benches/$(bench)_stimulus.spice)
