@@ -28,10 +28,4 @@ xiso bl blb sa sab iso iso_b vdd vss gw_iso
 xsa sa sab sae vdd vss gw_sa
 xdout sa sab sae dout vdd vss gw_dout
 
-* estimate the wire loads
-cwire_bl bl vss 14f ; wire load estimate, 16 cell pitches of met2 and the periphery run, 20 fF in all with the devices
-cwire_blb blb vss 14f ; wire load estimate, as cwire_bl
-cwire_sa sa vss 1f ; wire load estimate, isolation gate to sense amplifier
-cwire_sab sab vss 1f ; wire load estimate, as cwire_sa
-
 .ends gw_bitcol

@@ -1,0 +1,460 @@
+# Bit column layout
+
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/gw_bitcol.tcl
+# Writes build/layout/gw_bitcol.gds.
+
+# Devices sit in rows. Gates reach a channel of metal2 tracks above their row,
+# sources and drains a channel below it, each by a metal1 stub. Nets that
+# leave a channel climb to metal3 spines on the left of the column.
+
+set track_pitch 0.56
+set track_width 0.30
+set spine_pitch 0.80
+set spine_width 0.40
+set device_gap 0.60
+set channel_clearance 0.60
+
+set ports {wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+    pre_b iso iso_b wen din sae dout vdda vdd vss vpw}
+
+# geometry helpers
+proc on_grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    paint $layer
+}
+
+proc centred_box {x y width height} {
+    set half_width [expr {$width / 2.0}]
+    set half_height [expr {$height / 2.0}]
+    box [on_grid [expr {$x - $half_width}]]um [on_grid [expr {$y - $half_height}]]um \
+        [on_grid [expr {$x + $half_width}]]um [on_grid [expr {$y + $half_height}]]um
+}
+
+proc via1_at {x y} {
+    centred_box $x $y 0.26 0.26
+    paint via1
+}
+
+proc via2_at {x y} {
+    centred_box $x $y 0.28 0.28
+    sky130::via2_draw
+}
+
+proc mcon_at {x y} {
+    centred_box $x $y 0.17 0.17
+    sky130::mcon_draw vert
+}
+
+# Draw one tap of the given contact and diffusion types, with metal1 over it.
+proc tap_at {contact diffusion x y} {
+    centred_box $x $y 0.17 0.42
+    paint $contact
+    centred_box $x $y 0.17 0.58
+    paint li
+    centred_box $x $y 0.17 0.66
+    paint $diffusion
+    mcon_at $x $y
+}
+
+# device terminals, relative to the lower-left corner of a generated device
+proc device_offset {type} {
+    if {$type eq "pfet"} {return 0.18}
+    return 0.0
+}
+
+proc device_width {type length} {
+    if {$type eq "pfet"} {return [expr {0.94 + $length}]}
+    return [expr {0.58 + $length}]
+}
+
+proc gate_pad_centre {type width} {
+    set offset [device_offset $type]
+    set diffusion_top [expr {$offset + 0.13 + $width}]
+    if {$type eq "pfet"} {return [expr {$diffusion_top + 0.32}]}
+    return [expr {$diffusion_top + 0.275}]
+}
+
+proc device_top {type width} {
+    return [expr {[gate_pad_centre $type $width] + 0.15}]
+}
+
+proc m1_pad {x y} {
+    centred_box $x $y 0.26 0.40
+    paint m1
+}
+
+# Rows
+# A row is a list of entries:
+#   fet NAME TYPE W L GATE SOURCE DRAIN   a generated device, body from its well
+#   ptap NET, ntap NET                     a tap, wired down to NET
+#   link NET                               a metal1 strap joining NET in both channels
+#   tie NET X                              an existing li line at X tied to NET below the row
+
+# Collect the nets of each channel in order of use.
+proc row_channels {entries} {
+    set lower {}
+    set upper {}
+    foreach entry $entries {
+        switch [lindex $entry 0] {
+            fet {
+                lassign $entry kind name type width length gate source drain
+                foreach net [list $source $drain] {
+                    if {$net ni $lower} {lappend lower $net}
+                }
+                if {$gate ni $upper} {lappend upper $gate}
+            }
+            ptap - ntap - tie {
+                set net [lindex $entry 1]
+                if {$net ni $lower} {lappend lower $net}
+            }
+        }
+    }
+    return [list $lower $upper]
+}
+
+proc row_height {entries} {
+    set height 0.8
+    foreach entry $entries {
+        if {[lindex $entry 0] eq "fet"} {
+            lassign $entry kind name type width
+            set height [expr {max($height, [device_top $type $width])}]
+        }
+    }
+    return $height
+}
+
+# Place the devices of one row and return its stubs: channel net x y_from.
+proc place_row {row_name x base entries} {
+    global device_gap
+    set stubs {}
+    foreach entry $entries {
+        switch [lindex $entry 0] {
+            fet {
+                lassign $entry kind name type width length gate source drain
+                box [on_grid $x]um [on_grid $base]um [on_grid $x]um [on_grid $base]um
+                magic::gencell sky130::sky130_fd_pr__${type}_01v8 ${row_name}_$name \
+                    w $width l $length nf 1 m 1 guard 0 topc 1 botc 0
+                set offset [device_offset $type]
+                set diffusion_bottom [expr {$base + $offset + 0.13}]
+                lappend stubs [list lower $source [expr {$x + $offset + 0.145}] $diffusion_bottom]
+                lappend stubs [list lower $drain [expr {$x + $offset + 0.435 + $length}] $diffusion_bottom]
+                lappend stubs [list upper $gate [expr {$x + $offset + 0.29 + $length / 2.0}] \
+                    [expr {$base + [gate_pad_centre $type $width]}]]
+                set x [expr {$x + [device_width $type $length] + $device_gap}]
+            }
+            ptap - ntap {
+                set net [lindex $entry 1]
+                set tap_x [expr {$x + 0.3}]
+                set tap_y [expr {$base + 0.5}]
+                if {[lindex $entry 0] eq "ptap"} {
+                    tap_at psc psd $tap_x $tap_y
+                } else {
+                    tap_at nsc nsd $tap_x $tap_y
+                }
+                lappend stubs [list lower $net $tap_x $tap_y]
+                set x [expr {$x + 0.6 + $device_gap}]
+            }
+            link {
+                lappend stubs [list link [lindex $entry 1] [expr {$x + 0.3}] 0]
+                set x [expr {$x + 0.6 + $device_gap}]
+            }
+            tie {
+                lappend stubs [list tie [lindex $entry 1] [lindex $entry 2] 0]
+            }
+        }
+    }
+    return [list $stubs $x]
+}
+
+# column contents
+set cell_rows {}
+for {set i 0} {$i < 16} {incr i} {
+    lappend cell_rows [list cell$i [list \
+        [list fet pu0 pfet 0.42 0.5 qb$i vdda q$i] \
+        [list fet pu1 pfet 0.42 0.5 q$i vdda qb$i] \
+        [list link q$i] \
+        [list link qb$i] \
+        [list fet pd0 nfet 0.84 0.15 qb$i vss q$i] \
+        [list fet pd1 nfet 0.84 0.15 q$i vss qb$i] \
+        [list fet ax0 nfet 0.42 0.15 wl$i q$i bl] \
+        [list fet ax1 nfet 0.42 0.15 wl$i qb$i blb] \
+        [list ptap vpw]]]
+}
+
+set periphery_rows {
+    {dout_n {
+        {ptap vss}
+        {fet san nfet 0.42 0.15 sa vss sa_low}
+        {fet sabn nfet 0.42 0.15 sab vss sab_low}
+        {fet setn0 nfet 0.84 0.15 sae setm set_b}
+        {fet setn1 nfet 0.84 0.15 sab_low vss setm}
+        {fet resetn0 nfet 0.84 0.15 sae resetm reset_b}
+        {fet resetn1 nfet 0.84 0.15 sa_low vss resetm}
+        {fet datan0 nfet 0.84 0.15 set_b datam data}
+        {fet datan1 nfet 0.84 0.15 data_b vss datam}
+        {fet databn0 nfet 0.84 0.15 reset_b databm data_b}
+        {fet databn1 nfet 0.84 0.15 data vss databm}
+        {fet outn nfet 0.65 0.15 data_b vss dout}
+        {ptap vss}}}
+    {dout_p {
+        {ntap vdd}
+        {fet sap pfet 0.42 0.15 sa vdd sa_low}
+        {fet sabp pfet 0.42 0.15 sab vdd sab_low}
+        {fet setp0 pfet 0.42 0.15 sae vdd set_b}
+        {fet setp1 pfet 0.42 0.15 sab_low vdd set_b}
+        {fet resetp0 pfet 0.42 0.15 sae vdd reset_b}
+        {fet resetp1 pfet 0.42 0.15 sa_low vdd reset_b}
+        {fet datap0 pfet 0.84 0.15 set_b vdd data}
+        {fet datap1 pfet 0.84 0.15 data_b vdd data}
+        {fet databp0 pfet 0.84 0.15 reset_b vdd data_b}
+        {fet databp1 pfet 0.84 0.15 data vdd data_b}
+        {fet outp pfet 1.3 0.15 data_b vdd dout}
+        {ntap vdd}}}
+    {column_n {
+        {ptap vss}
+        {fet ison0 nfet 0.84 0.15 iso sa bl}
+        {fet ison1 nfet 0.84 0.15 iso sab blb}
+        {fet invn nfet 0.42 0.15 din vss din_b}
+        {fet en0 nfet 1.0 0.15 wen mid0 bl}
+        {fet data0 nfet 1.0 0.15 din_b vss mid0}
+        {fet en1 nfet 1.0 0.15 wen mid1 blb}
+        {fet data1 nfet 1.0 0.15 din vss mid1}
+        {fet dummy0 nfet 0.75 0.4 vss vss vss}
+        {fet pair0a nfet 0.75 0.4 sab tail sa}
+        {fet pair1a nfet 0.75 0.4 sa tail sab}
+        {fet pair1b nfet 0.75 0.4 sa tail sab}
+        {fet pair0b nfet 0.75 0.4 sab tail sa}
+        {fet dummy1 nfet 0.75 0.4 vss vss vss}
+        {fet tail nfet 2.0 0.15 sae vss tail}
+        {ptap vss}}}
+    {column_p {
+        {ntap vdd}
+        {fet pre0 pfet 0.84 0.15 pre_b vdda bl}
+        {fet pre1 pfet 0.84 0.15 pre_b vdda blb}
+        {fet eq pfet 0.84 0.15 pre_b bl blb}
+        {fet isop0 pfet 0.84 0.15 iso_b sa bl}
+        {fet isop1 pfet 0.84 0.15 iso_b sab blb}
+        {fet invp pfet 0.84 0.15 din vdd din_b}
+        {fet load0 pfet 0.6 0.4 sab vdd sa}
+        {fet load1 pfet 0.6 0.4 sa vdd sab}
+        {ntap vdd}}}
+}
+
+# Tie the ring of the deep n-well to vdd below the first cell.
+set ring_x -1.53
+lset cell_rows 0 1 [linsert [lindex $cell_rows 0 1] 0 [list tie vdd $ring_x]]
+
+# Stack the rows from the bottom: periphery, then the array.
+proc stack_rows {rows y} {
+    global track_pitch channel_clearance
+    set placed {}
+    foreach row $rows {
+        lassign $row name entries
+        lassign [row_channels $entries] lower upper
+        set lower_tracks {}
+        set track_y [expr {$y + 0.3}]
+        foreach net $lower {
+            dict set lower_tracks $net $track_y
+            set track_y [expr {$track_y + $track_pitch}]
+        }
+        set base [expr {$track_y - $track_pitch + 0.15 + $channel_clearance}]
+        set track_y [expr {$base + [row_height $entries] + $channel_clearance}]
+        set upper_tracks {}
+        foreach net $upper {
+            dict set upper_tracks $net $track_y
+            set track_y [expr {$track_y + $track_pitch}]
+        }
+        lappend placed [list $name $entries $base $lower_tracks $upper_tracks]
+        set y [expr {$track_y + 0.6}]
+    }
+    return [list $placed $y]
+}
+
+load gw_bitcol_draft -silent
+tech unlock *
+
+lassign [stack_rows $periphery_rows 0.0] periphery array_bottom
+set array_bottom [expr {$array_bottom + 6.5}]
+lassign [stack_rows $cell_rows $array_bottom] array array_top
+
+# Place every row and keep its stubs.
+set all_rows [concat $periphery $array]
+set row_stubs {}
+set array_right 0.0
+foreach row $all_rows {
+    lassign $row name entries base
+    lassign [place_row $name 0.0 $base $entries] stubs right
+    lappend row_stubs $stubs
+    if {[string match cell* $name]} {
+        set array_right [expr {max($array_right, $right)}]
+    }
+}
+
+# Cover each row of periphery PMOS with one n-well.
+foreach row $periphery stubs [lrange $row_stubs 0 [expr {[llength $periphery] - 1}]] {
+    lassign $row name entries base
+    if {![string match *_p $name]} continue
+    set right 0.0
+    set top 1.0
+    foreach entry $entries {
+        if {[lindex $entry 0] eq "fet"} {
+            lassign $entry kind device type width length
+            set top [expr {max($top, $width + 0.81)}]
+        }
+    }
+    foreach stub $stubs {
+        set right [expr {max($right, [lindex $stub 2])}]
+    }
+    rect nwell -0.4 [expr {$base - 0.2}] [expr {$right + 0.6}] [expr {$base + $top}]
+}
+
+# Deep n-well around the cell p-well, with the cell PMOS in an n-well strip on its left side
+set well_left [expr {$ring_x + 0.03}]
+set well_bottom [expr {$array_bottom - 0.3}]
+set well_right [expr {$array_right + 1.8}]
+set well_top [expr {$array_top + 0.8}]
+box [on_grid $well_left]um [on_grid $well_bottom]um [on_grid $well_right]um [on_grid $well_top]um
+sky130::deep_nwell_draw
+set strip_right [expr {2 * ([device_width pfet 0.5] + $device_gap) - $device_gap}]
+rect nwell $well_left $well_bottom $strip_right $well_top
+
+# Stubs from every terminal to its track
+set channel_extent {}
+proc extend {key x} {
+    global channel_extent
+    if {[dict exists $channel_extent $key]} {
+        lassign [dict get $channel_extent $key] low high
+        dict set channel_extent $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set channel_extent $key [list $x $x]
+    }
+}
+
+set labels {}
+set label_nets {bl blb sa sab}
+for {set i 0} {$i < 16} {incr i} {lappend label_nets q$i qb$i}
+
+foreach row $all_rows stubs $row_stubs {
+    lassign $row name entries base lower_tracks upper_tracks
+    foreach stub $stubs {
+        lassign $stub channel net x y_from
+        switch $channel {
+            lower - upper {
+                set tracks [expr {$channel eq "lower" ? $lower_tracks : $upper_tracks}]
+                set y_track [dict get $tracks $net]
+                if {$y_track < $y_from} {
+                    rect m1 [expr {$x - 0.13}] [expr {$y_track - 0.18}] [expr {$x + 0.13}] $y_from
+                } else {
+                    rect m1 [expr {$x - 0.13}] $y_from [expr {$x + 0.13}] [expr {$y_track + 0.18}]
+                }
+                via1_at $x $y_track
+                extend [list $name $channel $net] $x
+                if {$net in $label_nets && ![dict exists $labels $net]} {
+                    dict set labels $net [list $x [expr {($y_track + $y_from) / 2.0}]]
+                }
+            }
+            link {
+                set y_low [dict get $lower_tracks $net]
+                set y_high [dict get $upper_tracks $net]
+                rect m1 [expr {$x - 0.13}] [expr {$y_low - 0.18}] [expr {$x + 0.13}] [expr {$y_high + 0.18}]
+                via1_at $x $y_low
+                via1_at $x $y_high
+                extend [list $name lower $net] $x
+                extend [list $name upper $net] $x
+                dict set labels $net [list $x [expr {($y_low + $y_high) / 2.0}]]
+            }
+            tie {
+                set y_track [dict get $lower_tracks $net]
+                mcon_at $x $y_track
+                m1_pad $x $y_track
+                via1_at $x $y_track
+                extend [list $name lower $net] $x
+            }
+        }
+    }
+}
+
+# Nets that leave their channel get a spine, other ports a pad at the track end.
+set uses {}
+dict for {key extent} $channel_extent {
+    dict lappend uses [lindex $key 2] $key
+}
+set spines {}
+set spine_x -3.0
+dict for {net keys} $uses {
+    set rows_used [lsort -unique [lmap key $keys {lindex $key 0}]]
+    if {[llength $keys] > 1 && [llength $rows_used] == 1 && [regexp {^q} $net]} continue
+    if {[llength $keys] > 1 || ($net in $ports && ![regexp {^wl} $net])} {
+        dict set spines $net $spine_x
+        set spine_x [expr {$spine_x - $spine_pitch}]
+    }
+}
+set pad_x [expr {$spine_x - 0.4}]
+
+# Metal2 tracks
+set spine_extent {}
+foreach row $all_rows {
+    lassign $row name entries base lower_tracks upper_tracks
+    foreach channel {lower upper} tracks [list $lower_tracks $upper_tracks] {
+        dict for {net y_track} $tracks {
+            lassign [dict get $channel_extent [list $name $channel $net]] low high
+            if {[dict exists $spines $net]} {
+                set x_spine [dict get $spines $net]
+                set low [expr {min($low, $x_spine)}]
+                via2_at $x_spine $y_track
+                dict lappend spine_extent $net $y_track
+            } elseif {$net in $ports} {
+                set low $pad_x
+                via1_at $pad_x $y_track
+                rect m1 [expr {$pad_x - 0.8}] [expr {$y_track - 0.13}] [expr {$pad_x + 0.18}] [expr {$y_track + 0.13}]
+                dict set labels $net [list [expr {$pad_x - 0.5}] $y_track]
+            }
+            rect m2 [expr {$low - 0.2}] [expr {$y_track - $track_width / 2}] \
+                [expr {$high + 0.2}] [expr {$y_track + $track_width / 2}]
+        }
+    }
+}
+
+# Metal3 spines, each with a metal1 pad at its foot
+set pad_y -1.5
+dict for {net x_spine} $spines {
+    set ys [dict get $spine_extent $net]
+    set top [tcl::mathfunc::max {*}$ys]
+    rect m3 [expr {$x_spine - $spine_width / 2}] [expr {$pad_y - 0.3}] \
+        [expr {$x_spine + $spine_width / 2}] [expr {$top + 0.3}]
+    via2_at $x_spine $pad_y
+    via1_at $x_spine $pad_y
+    rect m1 [expr {$x_spine - 0.13}] [expr {$pad_y - 0.8}] [expr {$x_spine + 0.13}] [expr {$pad_y + 0.18}]
+    if {$net in $ports} {
+        dict set labels $net [list $x_spine [expr {$pad_y - 0.5}]]
+    }
+}
+
+# Labels: ports in the order of the schematic, then the probed nets
+set index 1
+foreach net $ports {
+    lassign [dict get $labels $net] x y
+    centred_box $x $y 0.1 0.1
+    label $net c metal1
+    port make $index
+    incr index
+}
+foreach net $label_nets {
+    lassign [dict get $labels $net] x y
+    centred_box $x $y 0.1 0.1
+    label $net c metal1
+}
+
+# Write the layout flat, because the generated devices come out of gds write empty.
+flatten gw_bitcol
+load gw_bitcol
+select top cell
+puts "gw_bitcol: [box width] x [box height] internal units"
+file mkdir build/layout
+gds write build/layout/gw_bitcol.gds
+quit -noprompt
