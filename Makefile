@@ -9,7 +9,7 @@ ARRAY_NETS = --bl 'xmacro.xarray.xcol{col}.bl' --blb 'xmacro.xarray.xcol{col}.bl
 REPLICA_NETS = --columns 1 --rows 16 --tag replica --bl 'xmacro.xreplica.rbl' --blb vdda --wl vss \
 	--q 'xmacro.xreplica.q{row}' --qb vdda --vss vss --vpw vpw
 
-.PHONY: all func check test signoff generated
+.PHONY: all func check test signoff generated layout extract
 
 all: func
 
@@ -17,20 +17,35 @@ all: func
 func: generated
 	$(SIGNOFF) sim $(CONFIG) func --corner tt --out build/func
 
+# drawn bit column, its extracted netlist and its picture
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/gw_bitcol.gds
+
+build/layout/gw_bitcol.gds: layout/gw_bitcol.tcl
+	$(MAGIC) layout/gw_bitcol.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@grep "^gw_bitcol:" build/layout.log
+
+extract: layout
+	$(SIGNOFF) extract signoff/gw_bitcol.toml gw_bitcol
+
+doc/gw_bitcol.png: build/layout/gw_bitcol.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py build/layout/gw_bitcol.gds $@
+
 # tests, then the whole sign-off
 check: test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || status=1; done; exit $$status
 
 # generated bench files
 STIMULI = $(foreach bench,func bldiff access standby,benches/$(bench)_stimulus.spice)
 
-OVERLAYS = $(foreach bench,macro iread leak droop,benches/dose_$(bench).spice)
+OVERLAYS = $(foreach bench,macro iread leak droop colread,benches/dose_$(bench).spice)
 
 generated: $(STIMULI) $(OVERLAYS)
 
@@ -54,3 +69,7 @@ benches/dose_leak.spice: tools/dose_overlay.py cells/gw_bitcell.spice
 benches/dose_droop.spice: tools/dose_overlay.py cells/gw_bitcell.spice
 	$(PYTHON) tools/dose_overlay.py --out $@ --columns 2 --rows 16 --q 'xreplica{col}.q{row}' --qb vdda \
 		--bl 'xreplica{col}.rbl' --blb vdda --wl vss --vss vss --vpw vpw
+
+benches/dose_colread.spice: tools/dose_overlay.py cells/gw_bitcell.spice
+	$(PYTHON) tools/dose_overlay.py --out $@ --columns 1 --rows 16 --bl xcol.bl --blb xcol.blb --wl 'wl{row}' \
+		--q 'xcol.q{row}' --qb 'xcol.qb{row}' --vss vss --vpw vpw

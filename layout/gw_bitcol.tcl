@@ -454,7 +454,7 @@ foreach net $label_nets {
 flatten gw_bitcol
 load gw_bitcol
 select top cell
-puts "gw_bitcol: [box width] x [box height] internal units"
+puts "gw_bitcol: [magic::i2u [box width]] um x [magic::i2u [box height]] um"
 file mkdir build/layout
 gds write build/layout/gw_bitcol.gds
 quit -noprompt
