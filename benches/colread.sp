@@ -32,7 +32,7 @@ rwen low wen 200
 rdin low din 200
 
 * two reads at 50 MHz, clk rising at 5 and 25 ns and falling at 15 and 35 ns
-* Row 1 is read first, so the output must rise and then fall on row 0.
+* Row 1 is read first, so the output must be high before row 0 and fall on it.
 * The edges follow the order of gw_ctrl. After clk rise sae falls, iso
 * closes, pre_b rises and the word line rises. After clk fall the word
 * line falls, iso opens, sae rises and pre_b falls.
@@ -70,11 +70,10 @@ meas tran supply find v(vdd) at=1n
 let half = supply / 2
 let t_sae = -1
 let t_word = -1
-let t_one = -1
 let t_dout = -1
 meas tran t_word when v(wl0)=$&half rise=1
 meas tran t_sae when v(sae)=$&half rise=2
-meas tran t_one when v(dout)=$&half rise=1 from=15n to=25n
+meas tran dout_one find v(dout) at=25n
 meas tran t_dout when v(dout)=$&half fall=1 from=25n
 
 * differential at sense, positive for a correct read of 0
@@ -86,7 +85,7 @@ meas tran vpw_at_sense find v(vpw) when v(sae)=$&half rise=2
 if t_word < 0 or t_sae < 0
   echo "colread: the word line or sae never rose, no read"
 else
-  if t_one < 0 or t_dout < t_sae
+  if dout_one < half or t_dout < t_sae
     echo "colread: dout did not rise on row 1 and fall on row 0, the read failed"
   else
     let dv_mv = 1000 * dv

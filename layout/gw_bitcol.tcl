@@ -6,14 +6,17 @@
 
 # Devices sit in rows. Gates reach a channel of metal2 tracks above their row,
 # sources and drains a channel below it, each by a metal1 stub. Nets that
-# leave a channel climb to metal3 spines on the left of the column.
+# leave a channel climb to metal3 spines. Signal spines run over a terminal
+# of their own net, and the supply spines on the left of the column.
 
 set track_pitch 0.56
 set track_width 0.30
+set track_gap 0.70
 set spine_pitch 0.80
 set spine_width 0.40
 set device_gap 0.60
-set channel_clearance 0.60
+set channel_clearance 0.45
+set row_gap 0.50
 
 set ports {wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
     pre_b iso iso_b wen din sae dout vdda vdd vss vpw}
@@ -95,26 +98,52 @@ proc m1_pad {x y} {
 #   link NET                               a metal1 strap joining NET in both channels
 #   tie NET X                              an existing li line at X tied to NET below the row
 
-# Collect the nets of each channel in order of use.
-proc row_channels {entries} {
-    set lower {}
-    set upper {}
+# Walk one row and return its stubs (channel net x y), with y above the row
+# base. With draw set, also place its devices and taps.
+proc row_stubs {row_name entries {draw 0} {base 0.0}} {
+    global device_gap
+    set x 0.0
+    set stubs {}
     foreach entry $entries {
         switch [lindex $entry 0] {
             fet {
                 lassign $entry kind name type width length gate source drain
-                foreach net [list $source $drain] {
-                    if {$net ni $lower} {lappend lower $net}
+                if {$draw} {
+                    box [on_grid $x]um [on_grid $base]um [on_grid $x]um [on_grid $base]um
+                    magic::gencell sky130::sky130_fd_pr__${type}_01v8 ${row_name}_$name \
+                        w $width l $length nf 1 m 1 guard 0 topc 1 botc 0
                 }
-                if {$gate ni $upper} {lappend upper $gate}
+                set offset [device_offset $type]
+                set diffusion_bottom [expr {$offset + 0.13}]
+                lappend stubs [list lower $source [expr {$x + $offset + 0.145}] $diffusion_bottom]
+                lappend stubs [list lower $drain [expr {$x + $offset + 0.435 + $length}] $diffusion_bottom]
+                lappend stubs [list upper $gate [expr {$x + $offset + 0.29 + $length / 2.0}] \
+                    [gate_pad_centre $type $width]]
+                set x [expr {$x + [device_width $type $length] + $device_gap}]
             }
-            ptap - ntap - tie {
+            ptap - ntap {
                 set net [lindex $entry 1]
-                if {$net ni $lower} {lappend lower $net}
+                set tap_x [expr {$x + 0.3}]
+                if {$draw} {
+                    if {[lindex $entry 0] eq "ptap"} {
+                        tap_at psc psd $tap_x [expr {$base + 0.5}]
+                    } else {
+                        tap_at nsc nsd $tap_x [expr {$base + 0.5}]
+                    }
+                }
+                lappend stubs [list lower $net $tap_x 0.5]
+                set x [expr {$x + 0.6 + $device_gap}]
+            }
+            link {
+                lappend stubs [list link [lindex $entry 1] [expr {$x + 0.3}] 0]
+                set x [expr {$x + 0.6 + $device_gap}]
+            }
+            tie {
+                lappend stubs [list tie [lindex $entry 1] [lindex $entry 2] 0]
             }
         }
     }
-    return [list $lower $upper]
+    return $stubs
 }
 
 proc row_height {entries} {
@@ -128,47 +157,12 @@ proc row_height {entries} {
     return $height
 }
 
-# Place the devices of one row and return its stubs: channel net x y_from.
-proc place_row {row_name x base entries} {
-    global device_gap
-    set stubs {}
-    foreach entry $entries {
-        switch [lindex $entry 0] {
-            fet {
-                lassign $entry kind name type width length gate source drain
-                box [on_grid $x]um [on_grid $base]um [on_grid $x]um [on_grid $base]um
-                magic::gencell sky130::sky130_fd_pr__${type}_01v8 ${row_name}_$name \
-                    w $width l $length nf 1 m 1 guard 0 topc 1 botc 0
-                set offset [device_offset $type]
-                set diffusion_bottom [expr {$base + $offset + 0.13}]
-                lappend stubs [list lower $source [expr {$x + $offset + 0.145}] $diffusion_bottom]
-                lappend stubs [list lower $drain [expr {$x + $offset + 0.435 + $length}] $diffusion_bottom]
-                lappend stubs [list upper $gate [expr {$x + $offset + 0.29 + $length / 2.0}] \
-                    [expr {$base + [gate_pad_centre $type $width]}]]
-                set x [expr {$x + [device_width $type $length] + $device_gap}]
-            }
-            ptap - ntap {
-                set net [lindex $entry 1]
-                set tap_x [expr {$x + 0.3}]
-                set tap_y [expr {$base + 0.5}]
-                if {[lindex $entry 0] eq "ptap"} {
-                    tap_at psc psd $tap_x $tap_y
-                } else {
-                    tap_at nsc nsd $tap_x $tap_y
-                }
-                lappend stubs [list lower $net $tap_x $tap_y]
-                set x [expr {$x + 0.6 + $device_gap}]
-            }
-            link {
-                lappend stubs [list link [lindex $entry 1] [expr {$x + 0.3}] 0]
-                set x [expr {$x + 0.6 + $device_gap}]
-            }
-            tie {
-                lappend stubs [list tie [lindex $entry 1] [lindex $entry 2] 0]
-            }
-        }
+proc row_right {stubs} {
+    set right 0.0
+    foreach stub $stubs {
+        set right [expr {max($right, [lindex $stub 2])}]
     }
-    return [list $stubs $x]
+    return $right
 }
 
 # column contents
@@ -179,9 +173,9 @@ for {set i 0} {$i < 16} {incr i} {
         [list fet pu1 pfet 0.42 0.5 q$i vdda qb$i] \
         [list link q$i] \
         [list link qb$i] \
+        [list fet ax0 nfet 0.42 0.15 wl$i bl q$i] \
         [list fet pd0 nfet 0.84 0.15 qb$i vss q$i] \
         [list fet pd1 nfet 0.84 0.15 q$i vss qb$i] \
-        [list fet ax0 nfet 0.42 0.15 wl$i q$i bl] \
         [list fet ax1 nfet 0.42 0.15 wl$i qb$i blb] \
         [list ptap vpw]]]
 }
@@ -217,13 +211,6 @@ set periphery_rows {
         {ntap vdd}}}
     {column_n {
         {ptap vss}
-        {fet ison0 nfet 0.84 0.15 iso sa bl}
-        {fet ison1 nfet 0.84 0.15 iso sab blb}
-        {fet invn nfet 0.42 0.15 din vss din_b}
-        {fet en0 nfet 1.0 0.15 wen mid0 bl}
-        {fet data0 nfet 1.0 0.15 din_b vss mid0}
-        {fet en1 nfet 1.0 0.15 wen mid1 blb}
-        {fet data1 nfet 1.0 0.15 din vss mid1}
         {fet dummy0 nfet 0.75 0.4 vss vss vss}
         {fet pair0a nfet 0.75 0.4 sab tail sa}
         {fet pair1a nfet 0.75 0.4 sa tail sab}
@@ -231,17 +218,24 @@ set periphery_rows {
         {fet pair0b nfet 0.75 0.4 sab tail sa}
         {fet dummy1 nfet 0.75 0.4 vss vss vss}
         {fet tail nfet 2.0 0.15 sae vss tail}
+        {fet ison0 nfet 0.84 0.15 iso sa bl}
+        {fet ison1 nfet 0.84 0.15 iso sab blb}
+        {fet en0 nfet 1.0 0.15 wen mid0 bl}
+        {fet data0 nfet 1.0 0.15 din_b vss mid0}
+        {fet en1 nfet 1.0 0.15 wen mid1 blb}
+        {fet data1 nfet 1.0 0.15 din vss mid1}
+        {fet invn nfet 0.42 0.15 din vss din_b}
         {ptap vss}}}
     {column_p {
         {ntap vdd}
-        {fet pre0 pfet 0.84 0.15 pre_b vdda bl}
-        {fet pre1 pfet 0.84 0.15 pre_b vdda blb}
-        {fet eq pfet 0.84 0.15 pre_b bl blb}
-        {fet isop0 pfet 0.84 0.15 iso_b sa bl}
-        {fet isop1 pfet 0.84 0.15 iso_b sab blb}
-        {fet invp pfet 0.84 0.15 din vdd din_b}
         {fet load0 pfet 0.6 0.4 sab vdd sa}
         {fet load1 pfet 0.6 0.4 sa vdd sab}
+        {fet isop0 pfet 0.84 0.15 iso_b sa bl}
+        {fet isop1 pfet 0.84 0.15 iso_b sab blb}
+        {fet pre0 pfet 0.84 0.15 pre_b vdda bl}
+        {fet eq pfet 0.84 0.15 pre_b bl blb}
+        {fet pre1 pfet 0.84 0.15 pre_b vdda blb}
+        {fet invp pfet 0.84 0.15 din vdd din_b}
         {ntap vdd}}}
 }
 
@@ -249,57 +243,166 @@ set periphery_rows {
 set ring_x -1.53
 lset cell_rows 0 1 [linsert [lindex $cell_rows 0 1] 0 [list tie vdd $ring_x]]
 
-# Stack the rows from the bottom: periphery, then the array.
-proc stack_rows {rows y} {
-    global track_pitch channel_clearance
-    set placed {}
-    foreach row $rows {
-        lassign $row name entries
-        lassign [row_channels $entries] lower upper
-        set lower_tracks {}
-        set track_y [expr {$y + 0.3}]
-        foreach net $lower {
-            dict set lower_tracks $net $track_y
-            set track_y [expr {$track_y + $track_pitch}]
+# Collect where every net meets each channel.
+set rows [concat $periphery_rows $cell_rows]
+set plan {}
+set uses {}
+foreach row $rows {
+    lassign $row name entries
+    set stubs [row_stubs $name $entries]
+    dict set plan $name $stubs
+    foreach stub $stubs {
+        lassign $stub channel net x
+        set channels [expr {$channel eq "link" ? {lower upper} : $channel eq "tie" ? "lower" : $channel}]
+        foreach side $channels {
+            dict lappend uses $net [list $name $side $x]
         }
-        set base [expr {$track_y - $track_pitch + 0.15 + $channel_clearance}]
-        set track_y [expr {$base + [row_height $entries] + $channel_clearance}]
-        set upper_tracks {}
-        foreach net $upper {
-            dict set upper_tracks $net $track_y
-            set track_y [expr {$track_y + $track_pitch}]
-        }
-        lappend placed [list $name $entries $base $lower_tracks $upper_tracks]
-        set y [expr {$track_y + 0.6}]
     }
-    return [list $placed $y]
 }
+
+# Find the nets that leave their channel. Each cell keeps q and qb on its
+# own straps, and the word lines end at pads.
+set spine_nets {}
+dict for {net net_uses} $uses {
+    set channels [lsort -unique [lmap use $net_uses {lrange $use 0 1}]]
+    set rows_used [lsort -unique [lmap use $net_uses {lindex $use 0}]]
+    if {[regexp {^qb?[0-9]+$} $net] && [llength $rows_used] == 1} continue
+    if {[llength $channels] > 1 || ($net in $ports && ![regexp {^wl} $net])} {
+        lappend spine_nets $net
+    }
+}
+
+# Run each signal spine straight over a terminal of its own, so that its
+# tracks stay short. The bitlines take the access drains of the first cell.
+proc spine_clear {x} {
+    global spines spine_pitch
+    dict for {net other} $spines {
+        if {abs($x - $other) < $spine_pitch} {return 0}
+    }
+    return 1
+}
+
+set supplies {vdd vss vdda vpw}
+set spines {}
+set ordered [concat {bl blb sa sab} [lmap net $spine_nets {
+    expr {$net in {bl blb sa sab} || $net in $supplies ? [continue] : $net}}]]
+foreach net $ordered {
+    set places {}
+    foreach use [dict get $uses $net] {
+        lassign $use name side x
+        if {$net in {bl blb} && $name ne "cell0"} continue
+        if {$side eq "lower"} {lappend places $x}
+    }
+    foreach use [dict get $uses $net] {
+        if {[lindex $use 1] eq "upper" && $net ni {bl blb}} {lappend places [lindex $use 2]}
+    }
+    foreach x $places {
+        if {[spine_clear $x]} {
+            dict set spines $net $x
+            break
+        }
+    }
+}
+
+# Put the supplies, and any net left without a place, on the left.
+set spine_x -3.0
+foreach net $spine_nets {
+    if {[dict exists $spines $net]} continue
+    dict set spines $net $spine_x
+    set spine_x [expr {$spine_x - $spine_pitch}]
+}
+set pad_x [expr {$spine_x - 0.4}]
+
+# Find the extent of every track, out to its spine or its port pad.
+set extents {}
+dict for {net net_uses} $uses {
+    foreach use $net_uses {
+        lassign $use name side x
+        set key [list $name $side $net]
+        if {![dict exists $extents $key]} {
+            if {[dict exists $spines $net]} {
+                set x_spine [dict get $spines $net]
+                dict set extents $key [list $x_spine $x_spine]
+            } elseif {$net in $ports} {
+                dict set extents $key [list $pad_x $pad_x]
+            } else {
+                dict set extents $key [list $x $x]
+            }
+        }
+        lassign [dict get $extents $key] low high
+        dict set extents $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    }
+}
+
+# Share tracks between nets that do not overlap, leftmost first.
+proc assign_slots {name side} {
+    global extents track_gap
+    set spans {}
+    dict for {key extent} $extents {
+        lassign $key row channel net
+        if {$row eq $name && $channel eq $side} {
+            lappend spans [list $net {*}$extent]
+        }
+    }
+    set slot_ends {}
+    set slots {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net low high
+        set chosen -1
+        for {set slot 0} {$slot < [llength $slot_ends]} {incr slot} {
+            if {$low - [lindex $slot_ends $slot] >= $track_gap} {
+                set chosen $slot
+                break
+            }
+        }
+        if {$chosen < 0} {
+            set chosen [llength $slot_ends]
+            lappend slot_ends $high
+        } else {
+            lset slot_ends $chosen $high
+        }
+        dict set slots $net $chosen
+    }
+    return [list $slots [llength $slot_ends]]
+}
+
+# Stack the rows from the bottom: periphery, then the array.
+set y 0.0
+set placed {}
+foreach row $rows {
+    lassign $row name entries
+    if {$name eq "cell0"} {
+        set y [expr {$y + 6.5}]
+        set array_bottom $y
+    }
+    lassign [assign_slots $name lower] lower_slots lower_count
+    lassign [assign_slots $name upper] upper_slots upper_count
+    set lower_tracks [dict map {net slot} $lower_slots {expr {$y + 0.3 + $slot * $track_pitch}}]
+    set base [expr {$y + 0.3 + ($lower_count - 1) * $track_pitch + 0.15 + $channel_clearance}]
+    set upper_bottom [expr {$base + [row_height $entries] + $channel_clearance}]
+    set upper_tracks [dict map {net slot} $upper_slots {expr {$upper_bottom + $slot * $track_pitch}}]
+    lappend placed [list $name $entries $base $lower_tracks $upper_tracks]
+    set y [expr {$upper_bottom + ($upper_count - 1) * $track_pitch + 0.15 + $row_gap}]
+}
+set array_top $y
 
 load gw_bitcol_draft -silent
 tech unlock *
 
-lassign [stack_rows $periphery_rows 0.0] periphery array_bottom
-set array_bottom [expr {$array_bottom + 6.5}]
-lassign [stack_rows $cell_rows $array_bottom] array array_top
-
-# Place every row and keep its stubs.
-set all_rows [concat $periphery $array]
-set row_stubs {}
+# Place every row.
 set array_right 0.0
-foreach row $all_rows {
+foreach row $placed {
     lassign $row name entries base
-    lassign [place_row $name 0.0 $base $entries] stubs right
-    lappend row_stubs $stubs
+    row_stubs $name $entries 1 $base
     if {[string match cell* $name]} {
-        set array_right [expr {max($array_right, $right)}]
+        set array_right [expr {max($array_right, [row_right [dict get $plan $name]])}]
     }
 }
 
 # Cover each row of periphery PMOS with one n-well.
-foreach row $periphery stubs [lrange $row_stubs 0 [expr {[llength $periphery] - 1}]] {
+foreach row $placed {
     lassign $row name entries base
     if {![string match *_p $name]} continue
-    set right 0.0
     set top 1.0
     foreach entry $entries {
         if {[lindex $entry 0] eq "fet"} {
@@ -307,9 +410,7 @@ foreach row $periphery stubs [lrange $row_stubs 0 [expr {[llength $periphery] - 
             set top [expr {max($top, $width + 0.81)}]
         }
     }
-    foreach stub $stubs {
-        set right [expr {max($right, [lindex $stub 2])}]
-    }
+    set right [row_right [dict get $plan $name]]
     rect nwell -0.4 [expr {$base - 0.2}] [expr {$right + 0.6}] [expr {$base + $top}]
 }
 
@@ -317,32 +418,22 @@ foreach row $periphery stubs [lrange $row_stubs 0 [expr {[llength $periphery] - 
 set well_left [expr {$ring_x + 0.03}]
 set well_bottom [expr {$array_bottom - 0.3}]
 set well_right [expr {$array_right + 1.8}]
-set well_top [expr {$array_top + 0.8}]
+set well_top [expr {$array_top + 0.3}]
 box [on_grid $well_left]um [on_grid $well_bottom]um [on_grid $well_right]um [on_grid $well_top]um
 sky130::deep_nwell_draw
 set strip_right [expr {2 * ([device_width pfet 0.5] + $device_gap) - $device_gap}]
 rect nwell $well_left $well_bottom $strip_right $well_top
 
-# Stubs from every terminal to its track
-set channel_extent {}
-proc extend {key x} {
-    global channel_extent
-    if {[dict exists $channel_extent $key]} {
-        lassign [dict get $channel_extent $key] low high
-        dict set channel_extent $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        dict set channel_extent $key [list $x $x]
-    }
-}
-
+# Draw the stubs from every terminal to its track.
 set labels {}
 set label_nets {bl blb sa sab}
 for {set i 0} {$i < 16} {incr i} {lappend label_nets q$i qb$i}
 
-foreach row $all_rows stubs $row_stubs {
+foreach row $placed {
     lassign $row name entries base lower_tracks upper_tracks
-    foreach stub $stubs {
+    foreach stub [dict get $plan $name] {
         lassign $stub channel net x y_from
+        set y_from [expr {$base + $y_from}]
         switch $channel {
             lower - upper {
                 set tracks [expr {$channel eq "lower" ? $lower_tracks : $upper_tracks}]
@@ -353,7 +444,6 @@ foreach row $all_rows stubs $row_stubs {
                     rect m1 [expr {$x - 0.13}] $y_from [expr {$x + 0.13}] [expr {$y_track + 0.18}]
                 }
                 via1_at $x $y_track
-                extend [list $name $channel $net] $x
                 if {$net in $label_nets && ![dict exists $labels $net]} {
                     dict set labels $net [list $x [expr {($y_track + $y_from) / 2.0}]]
                 }
@@ -364,8 +454,6 @@ foreach row $all_rows stubs $row_stubs {
                 rect m1 [expr {$x - 0.13}] [expr {$y_low - 0.18}] [expr {$x + 0.13}] [expr {$y_high + 0.18}]
                 via1_at $x $y_low
                 via1_at $x $y_high
-                extend [list $name lower $net] $x
-                extend [list $name upper $net] $x
                 dict set labels $net [list $x [expr {($y_low + $y_high) / 2.0}]]
             }
             tie {
@@ -373,43 +461,22 @@ foreach row $all_rows stubs $row_stubs {
                 mcon_at $x $y_track
                 m1_pad $x $y_track
                 via1_at $x $y_track
-                extend [list $name lower $net] $x
             }
         }
     }
 }
 
-# Nets that leave their channel get a spine, other ports a pad at the track end.
-set uses {}
-dict for {key extent} $channel_extent {
-    dict lappend uses [lindex $key 2] $key
-}
-set spines {}
-set spine_x -3.0
-dict for {net keys} $uses {
-    set rows_used [lsort -unique [lmap key $keys {lindex $key 0}]]
-    if {[llength $keys] > 1 && [llength $rows_used] == 1 && [regexp {^q} $net]} continue
-    if {[llength $keys] > 1 || ($net in $ports && ![regexp {^wl} $net])} {
-        dict set spines $net $spine_x
-        set spine_x [expr {$spine_x - $spine_pitch}]
-    }
-}
-set pad_x [expr {$spine_x - 0.4}]
-
-# Metal2 tracks
-set spine_extent {}
-foreach row $all_rows {
+# Draw the metal2 tracks, each ending at its spine or its port pad.
+set spine_ends {}
+foreach row $placed {
     lassign $row name entries base lower_tracks upper_tracks
-    foreach channel {lower upper} tracks [list $lower_tracks $upper_tracks] {
+    foreach side {lower upper} tracks [list $lower_tracks $upper_tracks] {
         dict for {net y_track} $tracks {
-            lassign [dict get $channel_extent [list $name $channel $net]] low high
+            lassign [dict get $extents [list $name $side $net]] low high
             if {[dict exists $spines $net]} {
-                set x_spine [dict get $spines $net]
-                set low [expr {min($low, $x_spine)}]
-                via2_at $x_spine $y_track
-                dict lappend spine_extent $net $y_track
+                via2_at [dict get $spines $net] $y_track
+                dict lappend spine_ends $net $y_track
             } elseif {$net in $ports} {
-                set low $pad_x
                 via1_at $pad_x $y_track
                 rect m1 [expr {$pad_x - 0.8}] [expr {$y_track - 0.13}] [expr {$pad_x + 0.18}] [expr {$y_track + 0.13}]
                 dict set labels $net [list [expr {$pad_x - 0.5}] $y_track]
@@ -420,22 +487,24 @@ foreach row $all_rows {
     }
 }
 
-# Metal3 spines, each with a metal1 pad at its foot
+# Draw the metal3 spines, with a metal1 pad at the foot of each port.
 set pad_y -1.5
 dict for {net x_spine} $spines {
-    set ys [dict get $spine_extent $net]
-    set top [tcl::mathfunc::max {*}$ys]
-    rect m3 [expr {$x_spine - $spine_width / 2}] [expr {$pad_y - 0.3}] \
-        [expr {$x_spine + $spine_width / 2}] [expr {$top + 0.3}]
-    via2_at $x_spine $pad_y
-    via1_at $x_spine $pad_y
-    rect m1 [expr {$x_spine - 0.13}] [expr {$pad_y - 0.8}] [expr {$x_spine + 0.13}] [expr {$pad_y + 0.18}]
+    set ends [dict get $spine_ends $net]
+    set top [tcl::mathfunc::max {*}$ends]
+    set bottom [tcl::mathfunc::min {*}$ends]
     if {$net in $ports} {
+        set bottom $pad_y
+        via2_at $x_spine $pad_y
+        via1_at $x_spine $pad_y
+        rect m1 [expr {$x_spine - 0.13}] [expr {$pad_y - 0.8}] [expr {$x_spine + 0.13}] [expr {$pad_y + 0.18}]
         dict set labels $net [list $x_spine [expr {$pad_y - 0.5}]]
     }
+    rect m3 [expr {$x_spine - $spine_width / 2}] [expr {$bottom - 0.3}] \
+        [expr {$x_spine + $spine_width / 2}] [expr {$top + 0.3}]
 }
 
-# Labels: ports in the order of the schematic, then the probed nets
+# Label the ports in the order of the schematic, then the probed nets.
 set index 1
 foreach net $ports {
     lassign [dict get $labels $net] x y
@@ -454,7 +523,7 @@ foreach net $label_nets {
 flatten gw_bitcol
 load gw_bitcol
 select top cell
-puts "gw_bitcol: [magic::i2u [box width]] um x [magic::i2u [box height]] um"
+puts [format "gw_bitcol: %.2f um x %.2f um" [magic::i2u [box width]] [magic::i2u [box height]]]
 file mkdir build/layout
 gds write build/layout/gw_bitcol.gds
 quit -noprompt
