@@ -96,13 +96,14 @@ proc m1_pad {x y} {
 #   fet NAME TYPE W L GATE SOURCE DRAIN   a generated device, body from its well
 #   ptap NET, ntap NET                     a tap, wired down to NET
 #   link NET                               a metal1 strap joining NET in both channels
+#   spine NET                              room for the spine of NET
+#   tracks lower|upper NETS                a fixed order of tracks in a channel
 #   tie NET X                              an existing li line at X tied to NET below the row
 
 # Walk one row and return its stubs (channel net x y), with y above the row
 # base. With draw set, also place its devices and taps.
-proc row_stubs {row_name entries {draw 0} {base 0.0}} {
+proc row_stubs {row_name entries {draw 0} {base 0.0} {x 0.0}} {
     global device_gap
-    set x 0.0
     set stubs {}
     foreach entry $entries {
         switch [lindex $entry 0] {
@@ -134,8 +135,8 @@ proc row_stubs {row_name entries {draw 0} {base 0.0}} {
                 lappend stubs [list lower $net $tap_x 0.5]
                 set x [expr {$x + 0.6 + $device_gap}]
             }
-            link {
-                lappend stubs [list link [lindex $entry 1] [expr {$x + 0.3}] 0]
+            link - spine {
+                lappend stubs [list [lindex $entry 0] [lindex $entry 1] [expr {$x + 0.3}] 0]
                 set x [expr {$x + 0.6 + $device_gap}]
             }
             tie {
@@ -180,61 +181,74 @@ for {set i 0} {$i < 16} {incr i} {
         [list ptap vpw]]]
 }
 
+# Each periphery row is a mirror image of itself with sa and sab (and the
+# nets that follow them) exchanged, so that both sides of the sense
+# amplifier carry the same wiring.
 set periphery_rows {
     {dout_n {
         {ptap vss}
         {fet san nfet 0.42 0.15 sa vss sa_low}
-        {fet sabn nfet 0.42 0.15 sab vss sab_low}
-        {fet setn0 nfet 0.84 0.15 sae setm set_b}
-        {fet setn1 nfet 0.84 0.15 sab_low vss setm}
-        {fet resetn0 nfet 0.84 0.15 sae resetm reset_b}
         {fet resetn1 nfet 0.84 0.15 sa_low vss resetm}
-        {fet datan0 nfet 0.84 0.15 set_b datam data}
-        {fet datan1 nfet 0.84 0.15 data_b vss datam}
-        {fet databn0 nfet 0.84 0.15 reset_b databm data_b}
+        {fet resetn0 nfet 0.84 0.15 sae resetm reset_b}
         {fet databn1 nfet 0.84 0.15 data vss databm}
+        {fet databn0 nfet 0.84 0.15 reset_b databm data_b}
         {fet outn nfet 0.65 0.15 data_b vss dout}
+        {fet datan0 nfet 0.84 0.15 set_b data datam}
+        {fet datan1 nfet 0.84 0.15 data_b datam vss}
+        {fet setn0 nfet 0.84 0.15 sae set_b setm}
+        {fet setn1 nfet 0.84 0.15 sab_low setm vss}
+        {fet sabn nfet 0.42 0.15 sab sab_low vss}
         {ptap vss}}}
     {dout_p {
         {ntap vdd}
         {fet sap pfet 0.42 0.15 sa vdd sa_low}
-        {fet sabp pfet 0.42 0.15 sab vdd sab_low}
-        {fet setp0 pfet 0.42 0.15 sae vdd set_b}
-        {fet setp1 pfet 0.42 0.15 sab_low vdd set_b}
-        {fet resetp0 pfet 0.42 0.15 sae vdd reset_b}
         {fet resetp1 pfet 0.42 0.15 sa_low vdd reset_b}
-        {fet datap0 pfet 0.84 0.15 set_b vdd data}
-        {fet datap1 pfet 0.84 0.15 data_b vdd data}
-        {fet databp0 pfet 0.84 0.15 reset_b vdd data_b}
+        {fet resetp0 pfet 0.42 0.15 sae vdd reset_b}
         {fet databp1 pfet 0.84 0.15 data vdd data_b}
+        {fet databp0 pfet 0.84 0.15 reset_b vdd data_b}
         {fet outp pfet 1.3 0.15 data_b vdd dout}
+        {fet datap0 pfet 0.84 0.15 set_b data vdd}
+        {fet datap1 pfet 0.84 0.15 data_b data vdd}
+        {fet setp0 pfet 0.42 0.15 sae set_b vdd}
+        {fet setp1 pfet 0.42 0.15 sab_low set_b vdd}
+        {fet sabp pfet 0.42 0.15 sab sab_low vdd}
         {ntap vdd}}}
-    {column_n {
+    {sense_n {
         {ptap vss}
+        {spine sa}
         {fet dummy0 nfet 0.75 0.4 vss vss vss}
         {fet pair0a nfet 0.75 0.4 sab tail sa}
         {fet pair1a nfet 0.75 0.4 sa tail sab}
-        {fet pair1b nfet 0.75 0.4 sa tail sab}
-        {fet pair0b nfet 0.75 0.4 sab tail sa}
+        {fet tail0 nfet 1.0 0.15 sae tail vss}
+        {spine sae}
+        {fet tail1 nfet 1.0 0.15 sae vss tail}
+        {fet pair0b nfet 0.75 0.4 sab sa tail}
+        {fet pair1b nfet 0.75 0.4 sa sab tail}
         {fet dummy1 nfet 0.75 0.4 vss vss vss}
-        {fet tail nfet 2.0 0.15 sae vss tail}
+        {spine sab}
+        {ptap vss}
+        {tracks lower {sab sa vss tail}}
+        {tracks upper {sae vss sa sab}}}}
+    {column_n {
+        {ptap vss}
         {fet ison0 nfet 0.84 0.15 iso sa bl}
-        {fet ison1 nfet 0.84 0.15 iso sab blb}
-        {fet en0 nfet 1.0 0.15 wen mid0 bl}
-        {fet data0 nfet 1.0 0.15 din_b vss mid0}
-        {fet en1 nfet 1.0 0.15 wen mid1 blb}
-        {fet data1 nfet 1.0 0.15 din vss mid1}
+        {fet en0 nfet 1.0 0.15 wen bl mid0}
+        {fet data0 nfet 1.0 0.15 din_b mid0 vss}
         {fet invn nfet 0.42 0.15 din vss din_b}
+        {fet data1 nfet 1.0 0.15 din vss mid1}
+        {fet en1 nfet 1.0 0.15 wen mid1 blb}
+        {fet ison1 nfet 0.84 0.15 iso blb sab}
         {ptap vss}}}
     {column_p {
         {ntap vdd}
-        {fet load0 pfet 0.6 0.4 sab vdd sa}
-        {fet load1 pfet 0.6 0.4 sa vdd sab}
+        {fet dummy pfet 0.84 0.15 vdd vdd vdd}
+        {fet load0 pfet 0.6 0.4 sab sa vdd}
         {fet isop0 pfet 0.84 0.15 iso_b sa bl}
-        {fet isop1 pfet 0.84 0.15 iso_b sab blb}
         {fet pre0 pfet 0.84 0.15 pre_b vdda bl}
         {fet eq pfet 0.84 0.15 pre_b bl blb}
-        {fet pre1 pfet 0.84 0.15 pre_b vdda blb}
+        {fet pre1 pfet 0.84 0.15 pre_b blb vdda}
+        {fet isop1 pfet 0.84 0.15 iso_b blb sab}
+        {fet load1 pfet 0.6 0.4 sa vdd sab}
         {fet invp pfet 0.84 0.15 din vdd din_b}
         {ntap vdd}}}
 }
@@ -243,17 +257,38 @@ set periphery_rows {
 set ring_x -1.53
 lset cell_rows 0 1 [linsert [lindex $cell_rows 0 1] 0 [list tie vdd $ring_x]]
 
+# Centre the periphery rows between the bitline spines of the first cell,
+# so that the two sides of the sense amplifier see the same wiring.
+proc stub_span {stubs} {
+    set xs [lmap stub $stubs {lindex $stub 2}]
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
+set cell_plan [row_stubs cell0 [lindex $cell_rows 0 1]]
+set bitline_x [lmap net {bl blb} {
+    lindex [lsearch -inline -index 1 [lsearch -all -inline -index 0 $cell_plan lower] $net] 2
+}]
+set centre [expr {([lindex $bitline_x 0] + [lindex $bitline_x 1]) / 2.0}]
+
+set offsets {}
+foreach row $periphery_rows {
+    lassign $row name entries
+    lassign [stub_span [row_stubs $name $entries]] low high
+    dict set offsets $name [expr {$centre - ($low + $high) / 2.0}]
+}
+
 # Collect where every net meets each channel.
 set rows [concat $periphery_rows $cell_rows]
 set plan {}
 set uses {}
 foreach row $rows {
     lassign $row name entries
-    set stubs [row_stubs $name $entries]
+    set offset [expr {[dict exists $offsets $name] ? [dict get $offsets $name] : 0.0}]
+    set stubs [row_stubs $name $entries 0 0.0 $offset]
     dict set plan $name $stubs
     foreach stub $stubs {
         lassign $stub channel net x
-        set channels [expr {$channel eq "link" ? {lower upper} : $channel eq "tie" ? "lower" : $channel}]
+        set channels [expr {$channel eq "link" ? {lower upper} : $channel in {tie spine} ? "lower" : $channel}]
         foreach side $channels {
             dict lappend uses $net [list $name $side $x]
         }
@@ -282,11 +317,20 @@ proc spine_clear {x} {
     return 1
 }
 
-set supplies {vdd vss vdda vpw}
+# The supplies and the controls that reach both sides of the column run on the left.
+set supplies {vdd vss vdda vpw iso iso_b pre_b wen din}
 set spines {}
+dict for {name stubs} $plan {
+    foreach stub $stubs {
+        if {[lindex $stub 0] eq "spine"} {
+            dict set spines [lindex $stub 1] [lindex $stub 2]
+        }
+    }
+}
 set ordered [concat {bl blb sa sab} [lmap net $spine_nets {
     expr {$net in {bl blb sa sab} || $net in $supplies ? [continue] : $net}}]]
 foreach net $ordered {
+    if {[dict exists $spines $net]} continue
     set places {}
     foreach use [dict get $uses $net] {
         lassign $use name side x
@@ -304,7 +348,7 @@ foreach net $ordered {
     }
 }
 
-# Put the supplies, and any net left without a place, on the left.
+# Put those, and any net left without a place, on the left.
 set spine_x -3.0
 foreach net $spine_nets {
     if {[dict exists $spines $net]} continue
@@ -334,18 +378,29 @@ dict for {net net_uses} $uses {
     }
 }
 
-# Share tracks between nets that do not overlap, leftmost first.
-proc assign_slots {name side} {
+# Give the nets of a fixed order their own tracks, counted from the bottom
+# of the lower channel and from the devices up in the upper one. Other nets
+# share tracks where they do not overlap, leftmost first.
+proc assign_slots {name side entries} {
     global extents track_gap
+    set order {}
+    foreach entry $entries {
+        if {[lindex $entry 0] eq "tracks" && [lindex $entry 1] eq $side} {
+            set order [lindex $entry 2]
+        }
+    }
     set spans {}
     dict for {key extent} $extents {
         lassign $key row channel net
-        if {$row eq $name && $channel eq $side} {
+        if {$row eq $name && $channel eq $side && $net ni $order} {
             lappend spans [list $net {*}$extent]
         }
     }
-    set slot_ends {}
+    set slot_ends [lmap net $order {expr {1e9}}]
     set slots {}
+    foreach net $order {
+        dict set slots $net [lsearch $order $net]
+    }
     foreach span [lsort -real -index 1 $spans] {
         lassign $span net low high
         set chosen -1
@@ -375,8 +430,8 @@ foreach row $rows {
         set y [expr {$y + 6.5}]
         set array_bottom $y
     }
-    lassign [assign_slots $name lower] lower_slots lower_count
-    lassign [assign_slots $name upper] upper_slots upper_count
+    lassign [assign_slots $name lower $entries] lower_slots lower_count
+    lassign [assign_slots $name upper $entries] upper_slots upper_count
     set lower_tracks [dict map {net slot} $lower_slots {expr {$y + 0.3 + $slot * $track_pitch}}]
     set base [expr {$y + 0.3 + ($lower_count - 1) * $track_pitch + 0.15 + $channel_clearance}]
     set upper_bottom [expr {$base + [row_height $entries] + $channel_clearance}]
@@ -393,7 +448,7 @@ tech unlock *
 set array_right 0.0
 foreach row $placed {
     lassign $row name entries base
-    row_stubs $name $entries 1 $base
+    row_stubs $name $entries 1 $base [expr {[dict exists $offsets $name] ? [dict get $offsets $name] : 0.0}]
     if {[string match cell* $name]} {
         set array_right [expr {max($array_right, [row_right [dict get $plan $name]])}]
     }
@@ -410,8 +465,8 @@ foreach row $placed {
             set top [expr {max($top, $width + 0.81)}]
         }
     }
-    set right [row_right [dict get $plan $name]]
-    rect nwell -0.4 [expr {$base - 0.2}] [expr {$right + 0.6}] [expr {$base + $top}]
+    lassign [stub_span [dict get $plan $name]] left right
+    rect nwell [expr {$left - 0.7}] [expr {$base - 0.2}] [expr {$right + 0.7}] [expr {$base + $top}]
 }
 
 # Deep n-well around the cell p-well, with the cell PMOS in an n-well strip on its left side
