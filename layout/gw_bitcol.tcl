@@ -441,7 +441,7 @@ foreach row $rows {
 }
 set array_top $y
 
-load gw_bitcol_draft -silent
+load gw_bitcol -silent
 tech unlock *
 
 # Place every row.
@@ -574,9 +574,7 @@ foreach net $label_nets {
     label $net c metal1
 }
 
-# Write the layout flat, because the generated devices come out of gds write empty.
-flatten gw_bitcol
-load gw_bitcol
+# Write the layout.
 select top cell
 puts [format "gw_bitcol: %.2f um x %.2f um" [magic::i2u [box width]] [magic::i2u [box height]]]
 file mkdir build/layout
