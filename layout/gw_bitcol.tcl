@@ -22,6 +22,8 @@ set ports {wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
     pre_b iso iso_b wen din sae dout vdda vdd vss vpw}
 
 # geometry helpers
+# This must not be called snap: that would replace Magic's own snap command,
+# which the device generators call, and every generated device would be lost.
 proc on_grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
@@ -183,7 +185,10 @@ for {set i 0} {$i < 16} {incr i} {
 
 # Each periphery row is a mirror image of itself with sa and sab (and the
 # nets that follow them) exchanged, so that both sides of the sense
-# amplifier carry the same wiring.
+# amplifier carry the same wiring. The first layout, routed without this,
+# had an offset near 100 mV from unequal coupling to sae and the tail.
+# Dummies have every terminal on a rail, so LVS drops them, and the spare
+# PMOS in column_p stands opposite invp.
 set periphery_rows {
     {dout_n {
         {ptap vss}
@@ -241,7 +246,7 @@ set periphery_rows {
         {ptap vss}}}
     {column_p {
         {ntap vdd}
-        {fet dummy pfet 0.84 0.15 vdd vdd vdd}
+        {fet balance pfet 0.84 0.15 vdd vdd vdd}
         {fet load0 pfet 0.6 0.4 sab sa vdd}
         {fet isop0 pfet 0.84 0.15 iso_b sa bl}
         {fet pre0 pfet 0.84 0.15 pre_b vdda bl}
@@ -318,7 +323,7 @@ proc spine_clear {x} {
 }
 
 # The supplies and the controls that reach both sides of the column run on the left.
-set supplies {vdd vss vdda vpw iso iso_b pre_b wen din}
+set left_nets {vdd vss vdda vpw iso iso_b pre_b wen din}
 set spines {}
 dict for {name stubs} $plan {
     foreach stub $stubs {
@@ -328,7 +333,7 @@ dict for {name stubs} $plan {
     }
 }
 set ordered [concat {bl blb sa sab} [lmap net $spine_nets {
-    expr {$net in {bl blb sa sab} || $net in $supplies ? [continue] : $net}}]]
+    expr {$net in {bl blb sa sab} || $net in $left_nets ? [continue] : $net}}]]
 foreach net $ordered {
     if {[dict exists $spines $net]} continue
     set places {}
