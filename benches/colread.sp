@@ -86,7 +86,7 @@ if t_word < 0 or t_sae < 0
   echo "colread: the word line or sae never rose, no read"
 else
   if dout_one < half or t_dout < t_sae
-    echo "colread: dout did not rise on row 1 and fall on row 0, the read failed"
+    echo "colread: dout was not high after row 1 or did not fall on row 0, the read failed"
   else
     let dv_mv = 1000 * dv
     let sae_to_dout_ps = 1e12 * (t_dout - t_sae)
