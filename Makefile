@@ -23,6 +23,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 layout: build/layout/gw_bitcol.gds
 
 build/layout/gw_bitcol.gds: layout/gw_bitcol.tcl
+	@mkdir -p build/layout
 	$(MAGIC) layout/gw_bitcol.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@grep "^gw_bitcol:" build/layout.log
 

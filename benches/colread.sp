@@ -33,9 +33,10 @@ rdin low din 200
 
 * two reads at 50 MHz, clk rising at 5 and 25 ns and falling at 15 and 35 ns
 * Row 1 is read first, so the output must be high before row 0 and fall on it.
-* The edges follow the order of gw_ctrl. After clk rise sae falls, iso
-* closes, pre_b rises and the word line rises. After clk fall the word
-* line falls, iso opens, sae rises and pre_b falls.
+* The edges follow the order of gw_ctrl. After clk rise sae falls, the
+* isolation gates turn on, pre_b rises and the word line rises. After clk
+* fall the word line falls, the isolation gates turn off, sae rises and
+* pre_b falls.
 vpre pre_drive vss pwl(0 0 5.2n 0 5.3n {vdd} 15.9n {vdd} 16.0n 0 25.2n 0 25.3n {vdd} 35.9n {vdd} 36.0n 0)
 vword1 wl1_drive vss pwl(0 0 5.5n 0 5.6n {vdd} 15.3n {vdd} 15.4n 0)
 vword0 wl0_drive vss pwl(0 0 25.5n 0 25.6n {vdd} 35.3n {vdd} 35.4n 0)
