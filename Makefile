@@ -62,7 +62,7 @@ cellmargin:
 # generated bench files
 STIMULI = $(foreach bench,func bldiff access standby,benches/$(bench)_stimulus.spice)
 
-OVERLAYS = $(foreach bench,macro iread leak droop colread,benches/dose_$(bench).spice)
+OVERLAYS = $(foreach bench,macro iread leak leak_probe droop colread,benches/dose_$(bench).spice)
 
 generated: $(STIMULI) $(OVERLAYS)
 
@@ -81,6 +81,11 @@ benches/dose_iread.spice: tools/dose_overlay.py cells/gw_bitcell.spice
 benches/dose_leak.spice: tools/dose_overlay.py cells/gw_bitcell.spice
 	$(PYTHON) tools/dose_overlay.py --out $@ --bl 'xarray.xcol{col}.bl' --blb 'xarray.xcol{col}.blb' --wl 'wl{row}' \
 		--q 'xarray.xcol{col}.q{row}' --qb 'xarray.xcol{col}.qb{row}' --vss vss --vpw vpw
+
+# the leak bench's probe cell, which gives the split into parts
+benches/dose_leak_probe.spice: tools/dose_overlay.py cells/gw_bitcell.spice
+	$(PYTHON) tools/dose_overlay.py --out $@ --columns 1 --rows 1 --tag probe --bl probe_vdda --blb probe_vdda --wl low \
+		--q probe_q --qb probe_qb --vss vss --vpw vpw
 
 # two replicas: one droops freely, one is held for its integrated current
 benches/dose_droop.spice: tools/dose_overlay.py cells/gw_bitcell.spice

@@ -2,6 +2,7 @@
 
 .include ../cells/gw_array.spice
 .include dose_leak.spice
+.include dose_leak_probe.spice
 
 * Hold gmin well under the junction leakage, and solve with KLU because the
 * default solver spends minutes ordering this matrix at the operating point.
@@ -82,7 +83,13 @@ cdout13 dout13 0 12f
 cdout14 dout14 0 12f
 cdout15 dout15 0 12f
 
-* write a checkerboard and clear the output latches
+* hold one more cell like cell 0 of column 0, on a supply of its own
+* Extraction renumbers the drawn column's devices, so the split into parts is read from this cell.
+vprobe probe_vdda 0 {vdd}
+xprobe probe_vdda probe_vdda low probe_q probe_qb probe_vdda vdd vss vpw gw_bitcell
+.ic v(probe_q)={vdd} v(probe_qb)=0
+
+* write a checkerboard
 .ic v(xarray.xcol0.q0)={vdd} v(xarray.xcol1.q0)=0 v(xarray.xcol2.q0)={vdd} v(xarray.xcol3.q0)=0 v(xarray.xcol4.q0)={vdd} v(xarray.xcol5.q0)=0 v(xarray.xcol6.q0)={vdd} v(xarray.xcol7.q0)=0
 + v(xarray.xcol8.q0)={vdd} v(xarray.xcol9.q0)=0 v(xarray.xcol10.q0)={vdd} v(xarray.xcol11.q0)=0 v(xarray.xcol12.q0)={vdd} v(xarray.xcol13.q0)=0 v(xarray.xcol14.q0)={vdd} v(xarray.xcol15.q0)=0
 .ic v(xarray.xcol0.qb0)=0 v(xarray.xcol1.qb0)={vdd} v(xarray.xcol2.qb0)=0 v(xarray.xcol3.qb0)={vdd} v(xarray.xcol4.qb0)=0 v(xarray.xcol5.qb0)={vdd} v(xarray.xcol6.qb0)=0 v(xarray.xcol7.qb0)={vdd}
@@ -147,26 +154,20 @@ cdout15 dout15 0 12f
 + v(xarray.xcol8.q15)=0 v(xarray.xcol9.q15)={vdd} v(xarray.xcol10.q15)=0 v(xarray.xcol11.q15)={vdd} v(xarray.xcol12.q15)=0 v(xarray.xcol13.q15)={vdd} v(xarray.xcol14.q15)=0 v(xarray.xcol15.q15)={vdd}
 .ic v(xarray.xcol0.qb15)={vdd} v(xarray.xcol1.qb15)=0 v(xarray.xcol2.qb15)={vdd} v(xarray.xcol3.qb15)=0 v(xarray.xcol4.qb15)={vdd} v(xarray.xcol5.qb15)=0 v(xarray.xcol6.qb15)={vdd} v(xarray.xcol7.qb15)=0
 + v(xarray.xcol8.qb15)={vdd} v(xarray.xcol9.qb15)=0 v(xarray.xcol10.qb15)={vdd} v(xarray.xcol11.qb15)=0 v(xarray.xcol12.qb15)={vdd} v(xarray.xcol13.qb15)=0 v(xarray.xcol14.qb15)={vdd} v(xarray.xcol15.qb15)=0
-.ic v(xarray.xcol0.xdout.data)=0 v(xarray.xcol0.xdout.data_b)={vdd} v(xarray.xcol1.xdout.data)=0 v(xarray.xcol1.xdout.data_b)={vdd} v(xarray.xcol2.xdout.data)=0 v(xarray.xcol2.xdout.data_b)={vdd}
-+ v(xarray.xcol3.xdout.data)=0 v(xarray.xcol3.xdout.data_b)={vdd} v(xarray.xcol4.xdout.data)=0 v(xarray.xcol4.xdout.data_b)={vdd} v(xarray.xcol5.xdout.data)=0 v(xarray.xcol5.xdout.data_b)={vdd}
-+ v(xarray.xcol6.xdout.data)=0 v(xarray.xcol6.xdout.data_b)={vdd} v(xarray.xcol7.xdout.data)=0 v(xarray.xcol7.xdout.data_b)={vdd} v(xarray.xcol8.xdout.data)=0 v(xarray.xcol8.xdout.data_b)={vdd}
-+ v(xarray.xcol9.xdout.data)=0 v(xarray.xcol9.xdout.data_b)={vdd} v(xarray.xcol10.xdout.data)=0 v(xarray.xcol10.xdout.data_b)={vdd} v(xarray.xcol11.xdout.data)=0 v(xarray.xcol11.xdout.data_b)={vdd}
-+ v(xarray.xcol12.xdout.data)=0 v(xarray.xcol12.xdout.data_b)={vdd} v(xarray.xcol13.xdout.data)=0 v(xarray.xcol13.xdout.data_b)={vdd} v(xarray.xcol14.xdout.data)=0 v(xarray.xcol14.xdout.data_b)={vdd}
-+ v(xarray.xcol15.xdout.data)=0 v(xarray.xcol15.xdout.data_b)={vdd}
 
 .control
 save i(vsupplya)
-save @m.xarray.xcol0.xcell0.xpd0.msky130_fd_pr__nfet_01v8[id]
-save @m.xedge_array_c0_r0_pd0.msky130_fd_pr__nfet_01v8[id]
-save @m.xarray.xcol0.xcell0.xax1.msky130_fd_pr__nfet_01v8[id]
-save @m.xedge_array_c0_r0_ax1.msky130_fd_pr__nfet_01v8[id]
-save @m.xarray.xcol0.xcell0.xpd0.msky130_fd_pr__nfet_01v8[ibd]
-save @m.xarray.xcol0.xcell0.xax0.msky130_fd_pr__nfet_01v8[ibs]
-save @m.xarray.xcol0.xcell0.xax0.msky130_fd_pr__nfet_01v8[ibd]
-save @m.xarray.xcol0.xcell0.xax1.msky130_fd_pr__nfet_01v8[ibd]
-save @m.xarray.xcol0.xcell0.xpu1.msky130_fd_pr__pfet_01v8[id]
+save @m.xprobe.xpd0.msky130_fd_pr__nfet_01v8[id]
+save @m.xedge_probe_c0_r0_pd0.msky130_fd_pr__nfet_01v8[id]
+save @m.xprobe.xax1.msky130_fd_pr__nfet_01v8[id]
+save @m.xedge_probe_c0_r0_ax1.msky130_fd_pr__nfet_01v8[id]
+save @m.xprobe.xpd0.msky130_fd_pr__nfet_01v8[ibd]
+save @m.xprobe.xax0.msky130_fd_pr__nfet_01v8[ibs]
+save @m.xprobe.xax0.msky130_fd_pr__nfet_01v8[ibd]
+save @m.xprobe.xax1.msky130_fd_pr__nfet_01v8[ibd]
+save @m.xprobe.xpu1.msky130_fd_pr__pfet_01v8[id]
 
-* Split each hold current into parts from cell 0 of column 0, which holds a 1.
+* Split each hold current into parts from the probe cell, which holds a 1 as cell 0 of column 0 does.
 * Every cell of a checkerboard leaks alike, so 256 times its parts is the cell
 * share of I(vdda), and what remains is the periphery on the bitlines.
 * channel: off pull-down and access channels
@@ -176,10 +177,10 @@ save @m.xarray.xcol0.xcell0.xpu1.msky130_fd_pr__pfet_01v8[id]
 
 * hold at zero bias
 tran 20p 6n
-let channel = abs(@m.xarray.xcol0.xcell0.xpd0.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xarray.xcol0.xcell0.xax1.msky130_fd_pr__nfet_01v8[id])
-let edge = abs(@m.xedge_array_c0_r0_pd0.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xedge_array_c0_r0_ax1.msky130_fd_pr__nfet_01v8[id])
-let junction = abs(@m.xarray.xcol0.xcell0.xpd0.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xarray.xcol0.xcell0.xax0.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xarray.xcol0.xcell0.xax0.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xarray.xcol0.xcell0.xax1.msky130_fd_pr__nfet_01v8[ibd])
-let pullup = abs(@m.xarray.xcol0.xcell0.xpu1.msky130_fd_pr__pfet_01v8[id])
+let channel = abs(@m.xprobe.xpd0.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xprobe.xax1.msky130_fd_pr__nfet_01v8[id])
+let edge = abs(@m.xedge_probe_c0_r0_pd0.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xedge_probe_c0_r0_ax1.msky130_fd_pr__nfet_01v8[id])
+let junction = abs(@m.xprobe.xpd0.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xprobe.xax0.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xprobe.xax0.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xprobe.xax1.msky130_fd_pr__nfet_01v8[ibd])
+let pullup = abs(@m.xprobe.xpu1.msky130_fd_pr__pfet_01v8[id])
 meas tran total_zero avg i(vsupplya) from=3n to=6n
 meas tran channel_zero avg channel from=3n to=6n
 meas tran edge_zero avg edge from=3n to=6n
@@ -189,10 +190,10 @@ meas tran pullup_zero avg pullup from=3n to=6n
 * hold at the -0.6 V code
 alter vwell dc=-0.6
 tran 20p 6n
-let channel = abs(@m.xarray.xcol0.xcell0.xpd0.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xarray.xcol0.xcell0.xax1.msky130_fd_pr__nfet_01v8[id])
-let edge = abs(@m.xedge_array_c0_r0_pd0.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xedge_array_c0_r0_ax1.msky130_fd_pr__nfet_01v8[id])
-let junction = abs(@m.xarray.xcol0.xcell0.xpd0.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xarray.xcol0.xcell0.xax0.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xarray.xcol0.xcell0.xax0.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xarray.xcol0.xcell0.xax1.msky130_fd_pr__nfet_01v8[ibd])
-let pullup = abs(@m.xarray.xcol0.xcell0.xpu1.msky130_fd_pr__pfet_01v8[id])
+let channel = abs(@m.xprobe.xpd0.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xprobe.xax1.msky130_fd_pr__nfet_01v8[id])
+let edge = abs(@m.xedge_probe_c0_r0_pd0.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xedge_probe_c0_r0_ax1.msky130_fd_pr__nfet_01v8[id])
+let junction = abs(@m.xprobe.xpd0.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xprobe.xax0.msky130_fd_pr__nfet_01v8[ibs]) + abs(@m.xprobe.xax0.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xprobe.xax1.msky130_fd_pr__nfet_01v8[ibd])
+let pullup = abs(@m.xprobe.xpu1.msky130_fd_pr__pfet_01v8[id])
 meas tran total_reverse avg i(vsupplya) from=3n to=6n
 meas tran channel_reverse avg channel from=3n to=6n
 meas tran edge_reverse avg edge from=3n to=6n

@@ -11,3 +11,10 @@
 * Pump nodes that hang on capacitors alone start at 0 V, as they are after a clamped start; an operating point leaves them near vdd.
 .ic v(xmacro.xbias.xpump.boost_a)=0 v(xmacro.xbias.xpump.boost_b)=0 v(xmacro.xbias.xpump.fly_a)=0 v(xmacro.xbias.xpump.fly_b)=0
 .ic v(xmacro.xbias.xpump.body_a)=0 v(xmacro.xbias.xpump.body_b)=0
+
+* Supplies, reference and bitlines start at their levels.
+* The decks start without an operating point, and a supply stepping up from 0 V at the first point would couple
+* the column's deep n-well junction, about 2.4 pF in all, into the well and lift it by 0.35 V.
+.ic v(vdd)={vdd}
+.ic v(vdda)={vdd}
+.ic v(vref)={vref}

@@ -127,7 +127,8 @@ def test_every_cell_starts_from_a_set_state():
     print("every macro bench sets all 256 cells by .ic, since the decks start without an operating point")
     for bench in ("func", "access", "standby", "bldiff"):
         text = macro_stimulus.stimulus(bench)
-        assert text.count(".ic v(xmacro.xarray.") == 256
+        assert text.count(".ic v(xmacro.xarray.") == 256 + 32
+        assert ".ic v(xmacro.xarray.xcol15.blb)={vdd}" in text
         assert ".nodeset" not in text
 
 

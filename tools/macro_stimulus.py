@@ -120,6 +120,8 @@ def stimulus(bench="func"):
     lines += ["", "* cell states"]
     lines += [f".ic v(xmacro.xarray.xcol{column}.q{row})={IC_HIGH * bit:g} v(xmacro.xarray.xcol{column}.qb{row})={IC_HIGH * (1 - bit):g}"
               for (column, row), bit in sorted(cell_states(bench).items())]
+    lines += ["", "* precharged bitlines"]
+    lines += [f".ic v(xmacro.xarray.xcol{column}.{line})={{vdd}}" for column in range(BITS) for line in ("bl", "blb")]
     if bench == "func":
         lines += ["", "* read-back samples"]
         lines += [f".meas tran {name} find v(dout{bit}) at={sample:g}n" for name, bit, _, sample in reads()]
