@@ -66,3 +66,30 @@ Initial conditions with expressions
 
 Sign-off runs killed for memory
     The first whole sign-off ran eight simulations at once, and the kernel killed all five function runs for lack of memory. Each whole-macro ngspice run holds about 3.6 GB, most of it the kit's device instances. The Makefile now runs signoff with five workers (SIGNOFF_JOBS), which fit in 24 GB.
+
+Whole-macro operating point dominated the macro runs
+    With 256 cell states set by .ic, the whole macro's operating point needed gmin stepping and took about 11 CPU-minutes at tt of the 13 that a 60 ns standby run cost (under load from other runs). The macro decks now start from their initial conditions without an operating point (``tran ... uic``). Every cell, bitline, supply and the well are set by .ic, and every other node starts at 0 V and settles in the idle cycles. A bldiff run on the extracted column at ss, 105 C takes 109 CPU-seconds.
+
+Supply step lifted the well at the first point
+    The first decks without an operating point set the cells and the well but not the supplies, which stepped from 0 V at the first time point. The drawn column puts 126 fF of deep n-well junction between vdd and the well in every column, and the step lifted the well from -0.6 V to -0.24 V before the first clock. vdd, vdda, vref and every bitline now start at their levels by .ic, and the well starts within 20 mV of -0.6 V.
+
+Leak split read devices that extraction renumbers
+    The leak bench split I(vdda) into channel, edge, junction and pull-up parts from the currents of cell 0 of column 0, named by their schematic instances. The extracted column renumbers its devices and names the output latch's nodes after their flattened path, so the bench stopped with an .ic syntax error. The parts now come from a probe cell on a supply of its own, biased as cell 0 of column 0, and the output latches are left to settle by themselves.
+
+Cell junction estimates half the drawn areas
+    Each generator device in the drawn column has a diffusion of its own, so no storage node or bitline contact is shared. The drawn junctions are about twice the first estimates (pull-down drains 0.244 um2 against 0.122 um2). gw_bitcell now carries the drawn areas, so schematic runs and the replica see them too. The hold-leakage ratio at fs, 105 C rose from 0.223 to 0.287.
+
+Generated devices missing from the column layout
+    The first column layout held wires and taps but no transistors, and LVS found no devices. A helper in the layout script was named snap, which replaced Magic's own snap command that the kit's device generators call, so every generated device failed without stopping the script. The helper is now on_grid, with a comment on the hazard.
+
+Latch-up tap distance in the column periphery
+    Magic's full rules flagged LU.2 and LU.3 (diffusion more than 15 um from a tap) on periphery rows with a tap at one end. Every periphery row now has a tap at both ends.
+
+Column wiring far above the estimates
+    The first drawn column took every net that leaves its row to metal3 spines on the left of the column. Extraction gave 118 fF of wiring on bl and 133 fF on blb against the 14 fF estimate, 34 fF on sa, and colread's sae to dout at ss, 105 C was 1.21 ns against 0.22 ns on the schematic. Signal spines now run over a terminal of their own net, and nets that do not overlap share a track. The wiring is 26 fF on each bitline and 16.5 fF on each sense node, and sae to dout at ss, 105 C is 0.47 ns.
+
+Sense-amplifier offset from the column wiring
+    On the extracted column saoff could not bisect, because +80 mV did not decide 1. With a 300 mV range and mismatch off, the offset at tt was +99.9 mV, and with every coupling capacitor moved to ground the decision was right. sa and sab coupled unequally to sae, the tail node and the bitline spines (0.7 to 2 fF each). Each periphery row is now its own mirror image with sa and sab exchanged, centred between the bitline spines, with the sae spine on the centre line and a fixed track order in the sense row. The nominal offset is -4.4 mV at tt, +2.1 mV at ss and -6.7 mV at ff, and the 30-seed sigma is 10.4 mV at tt and 10.5 mV at ff.
+
+Column read bench relied on the output latch's start state
+    colread first timed a falling dout on the read of a 0, but the latch starts wherever the operating point leaves it. At ss on the schematic it started low and the bench gave no figure. The bench now reads row 1 first, and requires dout high at 25 ns and falling after sae on row 0.
