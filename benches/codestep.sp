@@ -3,7 +3,7 @@
 .include ../cells/gw_bias.spice
 .include bias_harness.spice
 
-.param t_rst=0.5u t_up=2.5u t_down=5u t_lsb_up=9u t_lsb_down=11u t_stop=13u
+.param t_rst=0.5u t_up=1.5u t_down=3.8u t_lsb_up=8.3u t_lsb_down=9.3u t_stop=10.3u
 
 * supplies and reference
 vvss vss 0 0

@@ -5,11 +5,11 @@
 
 .param code=15
 .param target={-0.1-code*0.0333}
-.param t_vref=0.1u t_vdd=2u t_rst=4u t_clk=9u
-.param t_bias_off=12u t_clk_stop=12.5u t_bias_on=13u t_clk_restart=14u t_stop=17u
+.param t_vref=0.1u t_vdd=1u t_rst=2.5u t_clk=7.5u
+.param t_bias_off=9.5u t_clk_stop=9.8u t_bias_on=10.1u t_clk_restart=10.4u t_stop=12.5u
 
 * reference first, then the supplies
-* vref leads vdd by 2 us, the order the operating notes forbid, so the bench bounds the well it leaves.
+* vref leads vdd by 0.9 us, the order the operating notes forbid, so the bench bounds the well it leaves.
 vvss vss 0 0
 vvdd vdd_source vss pwl(0 0 {t_vdd} 0 {t_vdd+1u} {vdd})
 rvdd vdd_source vdd 1
@@ -34,11 +34,10 @@ vcode_in3 code_in3_source vss pwl(0 0 {t_vdd} 0 {t_vdd+1u} {vdd})
 rcode_in3 code_in3_source code_in3 100
 
 * clock, 5 us after reset, stopped low after bias_en falls and restarted
-* Two pulse trains add through their resistors; the second one starts only after the first one stops.
+* Two pulse trains in series add; the second one starts only after the first one has stopped low.
 vclk1 clk_first vss pulse(0 {vdd} {t_clk} 0.1n 0.1n 9.9n 20n {floor((t_clk_stop-t_clk)/20n)})
-vclk2 clk_second vss pulse(0 {vdd} {t_clk_restart} 0.1n 0.1n 9.9n 20n)
-rclk1 clk_first clk 200
-rclk2 clk_second clk 200
+vclk2 clk_source clk_first pulse(0 {vdd} {t_clk_restart} 0.1n 0.1n 9.9n 20n)
+rclk clk_source clk 100
 cwire_clk clk vss 5f ; wire load estimate
 
 .save v(vpw) v(vdd) v(vref) v(clk) v(clamp_rel) v(bias_en)
@@ -60,6 +59,12 @@ meas tran vpw_peak_before_clock_v max v(vpw) from=0 to=$&t_clk_s
 meas tran vpw_peak_v max v(vpw)
 echo "vpw_peak_before_clock_v = $&vpw_peak_before_clock_v"
 echo "vpw_peak_v = $&vpw_peak_v"
+
+* release and well level before bias_en falls
+meas tran clamp_rel_running_v max v(clamp_rel) from=$&t_clk_s to=$&t_bias_off_s
+meas tran vpw_before_off_v find v(vpw) at=$&t_bias_off_s
+echo "clamp_rel_running_v = $&clamp_rel_running_v"
+echo "vpw_before_off_v = $&vpw_before_off_v"
 
 * settle after the first release, from a clamped well
 let band = abs(v(vpw) - target) gt 0.025

@@ -2,7 +2,7 @@
 
 grudge-well is a 16-word by 16-bit SRAM macro on SKY130 that holds the configuration and fault log of a radiation-tolerant point-of-load power chip. Total ionizing dose opens an edge leakage path along the trench edge of every NMOS. The macro cuts that leakage with reverse body bias on the bit-cell NMOS, which sit in an isolated p-well (vpw) inside a deep n-well. An on-chip regulated charge pump holds the well at one of sixteen levels from -0.1 V to -0.6 V, and a replica column with a dynamic comparator tells how much bias the array needs (Clark 2008, "Total ionizing dose effects and area efficient mitigation for SRAM", section on NMOS reverse body bias).
 
-Every block is hand-written SPICE on the SKY130 kit and simulated in ngspice. The calibration state machine, the Python model and the drawn column are not built yet; until then the bias code comes from the code_in pins.
+Every block is hand-written SPICE on the SKY130 kit and simulated in ngspice. The bit column is drawn with a Magic script from the kit's device generators, and every bench that holds a column simulates its extracted netlist. The calibration state machine and the Python model are not built yet, so the bias code comes from the code_in pins.
 
 ```
  addr[3:0] din[15:0] we ce clk                                   vref (1.2 V)
@@ -52,14 +52,18 @@ A whole `signoff run` is about 400 CPU-minutes of simulation. Each whole-macro f
 
 ## Commands
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off tool. `signoff` is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, Python 3 with numpy, scipy and pytest, a Python with the klayout module in `$PYTHON_EXE`, and `signoff`, the project's sign-off tool. `signoff` is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make func` | writes and reads the checkerboard and its complement at 50 MHz at the typical corner, and prints the read-back table and `bits_correct` |
-| `make check` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
+| `make check` | runs the Python tests, draws the column, then runs `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the bit column into `build/layout/gw_bitcol.gds` |
+| `make powerup` | runs the power-up and code-step benches of the well bias at ss (-40 C) and at ff (105 C), both at 1.62 V |
+| `make crossings` | runs the short benches at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`) |
+| `make cellmargin` | runs read disturb at sf and write at fs over 30 mismatch seeds at both well levels |
 
-`.ci/run` installs the Python packages into `build/venv`, runs `make check` and prints `signoff/pending`.
+`.ci/run` installs what is missing, makes the Python environment in `build/venv`, runs `make check`, and prints each run's CPU time, `signoff/pending` and its own wall time. The last three targets are longer than CI allows, and their results are recorded in doc/design_notes.rst.
 
 ## Pins
 
@@ -91,10 +95,13 @@ Array hold leakage is the current of vdda. The isolation junctions of the deep n
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file, and the levels above (gw_array, gw_bias, gw_macro) |
+| layout/ | the Magic script that draws gw_bitcol, and the script that renders its picture |
 | benches/ | one ngspice deck a bench, the generated stimulus and dose files, and the read-back script |
 | tools/ | generators of the committed bench files |
-| signoff/ | grudge_well.toml, the copy of the locked limits, and pending |
+| signoff/ | grudge_well.toml (the macro), gw_bitcol.toml (the drawn column), the copies of the locked limits, and pending |
 | tests/ | pytest tests of the generators and measurements; cases/ holds inputs written here |
 | doc/ | design review, design notes and the attempts on rows not met |
+
+All 16 columns of the macro are the extracted column in every macro bench, with its wiring and junction capacitance, so no column is carried as an estimated load. The replica column, the row drivers, the control and the well bias are still schematics with estimated wire loads.
 
 The dose model is part of the benches only. `tools/dose_overlay.py` reads the bit cell and adds, beside every cell NMOS of the array and the replica, an nfet_01v8 of the same size with m = 0.2 whose gate is raised by the corner parameter edge_dvt (0.2 V for the higher dose). `make generated` rewrites every generated bench file.
