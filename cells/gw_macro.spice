@@ -62,7 +62,7 @@ cwell_array vpw vdd 0.27p ; junction estimate, 272 cells of 2.5 by 1.6 um with t
 xbias clk phase code0 code1 code2 code3 clamp_rel vref vpw vdd vss gw_bias
 
 * replica, idle until the calibration logic exists
-xreplica replica_pre_b replica_strobe replica_step leaky vdda vdd vss vpw gw_replica
+xreplica replica_pre_b replica_enable replica_sample replica_strobe leaky resolved vdda vdd vss vpw gw_replica
 
 * calibration inputs, flags and replica controls held low
 xtie_cal_code0 vss vss vdd vdd tie_cal_code0 cal_code0 sky130_fd_sc_hd__conb_1
@@ -73,7 +73,8 @@ xtie_done vss vss vdd vdd tie_done done sky130_fd_sc_hd__conb_1
 xtie_cal_fail vss vss vdd vdd tie_cal_fail cal_fail sky130_fd_sc_hd__conb_1
 xtie_replica_pre_b vss vss vdd vdd tie_replica_pre_b replica_pre_b sky130_fd_sc_hd__conb_1
 xtie_replica_strobe vss vss vdd vdd tie_replica_strobe replica_strobe sky130_fd_sc_hd__conb_1
-xtie_replica_step vss vss vdd vdd tie_replica_step replica_step sky130_fd_sc_hd__conb_1
+xtie_replica_enable vss vss vdd vdd tie_replica_enable replica_enable sky130_fd_sc_hd__conb_1
+xtie_replica_sample vss vss vdd vdd tie_replica_sample replica_sample sky130_fd_sc_hd__conb_1
 
 * code readback
 xcode_out0 code0 vss vss vdd vdd code_out0 sky130_fd_sc_hd__buf_2
