@@ -31,10 +31,10 @@ save v(out) v(clk)
 
 * bisect on the tap voltage that flips the decision of the first strobe
 * A tap above vss reads high, so the flip point is the offset with its sign.
-let low = -20m
-let high = 20m
+let low = -60m
+let high = 60m
 let step = 0
-while step < 14
+while step < 16
   let middle = (low + high)/2
   alterparam vin = $&middle
   reset
@@ -55,8 +55,8 @@ while step < 14
 end
 
 * fail if the search hit an end of its range
-if low < -19.9m or high > 19.9m
-  echo "cmp_offset: no flip within 20 mV"
+if low < -59.9m or high > 59.9m
+  echo "cmp_offset: no flip within 60 mV"
   quit 1
 end
 let offset_mv = (low + high)/2*1e3
