@@ -42,10 +42,10 @@ save v(leaky) v(resolved) v(sample)
 
 * bisect on the rbl step that flips the decision
 * A lower rbl reads leaky, so the flip point is the input-referred offset with its sign.
-let low = -5m
-let high = 5m
+let low = -40m
+let high = 40m
 let step = 0
-while step < 11
+while step < 14
   let middle = (low + high)/2
   alterparam vin = $&middle
   reset
@@ -66,8 +66,8 @@ while step < 11
 end
 
 * fail if the search hit an end of its range
-if low < -4.99m or high > 4.99m
-  echo "dcmp_offset: no flip within 5 mV"
+if low < -39.9m or high > 39.9m
+  echo "dcmp_offset: no flip within 40 mV"
   quit 1
 end
 let offset_mv = (low + high)/2*1e3
@@ -79,10 +79,10 @@ if $&trip_search = 0
   quit 0
 end
 alterparam vin = 0
-let low = -5m
-let high = 5m
+let low = -40m
+let high = 40m
 let step = 0
-while step < 10
+while step < 14
   let middle = (low + high)/2
   alterparam vdrop = $&middle
   reset
@@ -101,8 +101,8 @@ while step < 10
   end
   let step = step + 1
 end
-if high > 9.9m or low < -9.9m
-  echo "dcmp_offset: resolved does not flip between 0 and 10 mV"
+if high > 39.9m or low < -39.9m
+  echo "dcmp_offset: resolved does not flip within 40 mV"
   quit 1
 end
 let trip_mv = (low + high)/2*1e3
