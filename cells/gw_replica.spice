@@ -42,7 +42,7 @@ xpre_rref rref rpre_b vdda vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.061 pd=
 * match the line capacitances
 * A reference cell loads its line with about 11.8 fF and a bit cell with 5.8 fF, and rref carries the
 * trip preamplifier as well, so rbl gets the difference as MIM.
-xmatch_rbl rbl vss sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 ; 14.6 fF, the difference at tt 105 C from a 100 MHz line impedance
+xmatch_rbl rbl vss sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63 ; 5.3 fF, the difference at tt 105 C from a 100 MHz line impedance with the drawn cell junctions
 
 * estimate the wire loads
 cwire_rbl rbl vss 10f ; wire load estimate, 16 cell pitches of met2 plus the comparator run
