@@ -32,7 +32,9 @@ STIMULI = $(foreach bench,func bldiff access standby,benches/$(bench)_stimulus.s
 
 OVERLAYS = $(foreach bench,macro iread leak droop,benches/dose_$(bench).spice)
 
-generated: $(STIMULI) $(OVERLAYS)
+BOUNDS = benches/bound_settle.spice
+
+generated: $(STIMULI) $(OVERLAYS) $(BOUNDS)
 
 benches/%_stimulus.spice: tools/macro_stimulus.py
 	$(PYTHON) tools/macro_stimulus.py --bench $* --out $@
@@ -54,3 +56,8 @@ benches/dose_leak.spice: tools/dose_overlay.py cells/gw_bitcell.spice
 benches/dose_droop.spice: tools/dose_overlay.py cells/gw_bitcell.spice
 	$(PYTHON) tools/dose_overlay.py --out $@ --columns 2 --rows 16 --q 'xreplica{col}.q{row}' --qb vdda \
 		--bl 'xreplica{col}.rbl' --blb vdda --wl vss --vss vss --vpw vpw
+
+# 1.8 V device bound and pump junctions of the settle bench
+benches/bound_settle.spice: tools/device_bound.py benches/settle.sp $(wildcard cells/*.spice)
+	$(PYTHON) tools/device_bound.py --deck benches/settle.sp --instance xbias --instance xcol --instance xclock \
+		--forward xbias.xpump --forward xbias.xcmp --out $@

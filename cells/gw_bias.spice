@@ -28,11 +28,13 @@ xpump phase pump_en vpw vdd vss gw_pump
 xclamp clamp_gate vpw vss gw_clamp
 
 * decouple the well
-xdecap1 vpw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; five plates of 1.8 pF over the array and pump, 9 pF in all
+xdecap1 vpw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; seven plates of 1.8 pF over the array and pump, 12.6 pF in all, which keeps the largest stroke (ss, code 0) near 11 mV
 xdecap2 vpw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; as xdecap1
 xdecap3 vpw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; as xdecap1
 xdecap4 vpw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; as xdecap1
 xdecap5 vpw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; as xdecap1
+xdecap6 vpw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; as xdecap1
+xdecap7 vpw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; as xdecap1
 
 * isolate the well under the bias block
 * The junction is a capacitor, because the kit's well diode adds microamps of numerical current through its near-zero series resistance.

@@ -21,6 +21,11 @@ xreset_dn drain_n clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 p
 xreset_s set clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 pd=1.42 as=0.122 ps=1.42 ; minimum
 xreset_sb set_b clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 pd=1.42 as=0.122 ps=1.42 ; minimum
 
+* hold the drains near vss at the strobe
+* As clk_b falls it couples through the reset gates, while the rising tail draws the input pair's channel charge from the drains. Bare drains dip to about -0.5 V, which puts more than vdd across the input devices and forward-biases the reset drains.
+xdrain_cap_p drain_p vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 ; about 5.5 fF
+xdrain_cap_n drain_n vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 ; as xdrain_cap_p
+
 * hold the decision
 * set rises on the inn side, which wins when inp is above inn.
 xhold_q set_b out_b vss vss vdd vdd out sky130_fd_sc_hd__nor2_1
@@ -30,5 +35,6 @@ xhold_qb set out vss vss vdd vdd out_b sky130_fd_sc_hd__nor2_1
 cwire_out out vss 3f ; wire load estimate, comparator to pump
 cwire_set set vss 0.5f ; wire load estimate, local
 cwire_set_b set_b vss 0.5f ; wire load estimate, local
+cwire_out_b out_b vss 1f ; wire load estimate, local
 
 .ends gw_cmp
