@@ -46,8 +46,8 @@ xcode3 code_in3 cal_code3 cal_en vss vss vdd vdd code3 sky130_fd_sc_hd__mux2_1 ;
 .ends gw_ctrl_clock
 
 * calibration inputs held low
-rlow vss low 100
-xclock clk code_in0 code_in1 code_in2 code_in3 low low low low low bias_en rst_n phase clamp_rel code0 code1 code2 code3 vdd vss gw_ctrl_clock
+rcal_low vss cal_low 100
+xclock clk code_in0 code_in1 code_in2 code_in3 cal_low cal_low cal_low cal_low cal_low bias_en rst_n phase clamp_rel code0 code1 code2 code3 vdd vss gw_ctrl_clock
 cload_clk clk vss 15f ; the other clk pins of gw_ctrl, five gate inputs and the wire
 cwire_phase phase vss 5f ; wire load estimate
 
@@ -149,11 +149,11 @@ else
     let start = settled
   end
   let after = time ge start
-  let high = vecmax(v(vpw)*after - 10*(1-after))
-  let low = -vecmax(-v(vpw)*after - 10*(1-after))
-  let ripple_mv = (high - low)*1000
-  let envelope_high_mv = (high - target)*1000
-  let envelope_low_mv = (low - target)*1000
+  let well_high = vecmax(v(vpw)*after - 10*(1-after))
+  let well_low = -vecmax(-v(vpw)*after - 10*(1-after))
+  let ripple_mv = (well_high - well_low)*1000
+  let envelope_high_mv = (well_high - target)*1000
+  let envelope_low_mv = (well_low - target)*1000
   echo "t_us = $&t_us"
   echo "ripple_mv = $&ripple_mv"
   echo "envelope_high_mv = $&envelope_high_mv"
@@ -163,6 +163,7 @@ end
 rusage totalcputime
 .endc
 
+* The include reads nets as v(name), which a control vector of the same name would shadow, so no vector above is named after a net.
 .include bound_settle.spice
 
 .control
