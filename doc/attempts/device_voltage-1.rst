@@ -26,8 +26,16 @@ Figures
      - 0
      - 2.116
      - the pump's xor2_1, vdd against drive_next
+   * - fs
+     - 15
+     - 1.861
+     - the phase flop, vss against phase_b (met)
+   * - ff
+     - 0
+     - 2.309
+     - the pump's inv_1 after the plate timing, late_b against late_buf
 
-Runs: ``signoff sim signoff/grudge_well.toml settle --corner tt --at code=15`` and ``--corner ss --at code=0`` on commit 69fbda6, schematic. Every device that exceeds the bound is a kit cell in the pump's timing logic, whose pins ring past the rails.
+Runs: ``signoff sim signoff/grudge_well.toml settle --corner C --at code=N`` for each row, on commit 69fbda6, schematic. Every device that exceeds the bound is a kit cell in the pump's timing logic, whose pins ring past the rails.
 
 What is left
 ------------

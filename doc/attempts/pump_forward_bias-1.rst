@@ -29,8 +29,18 @@ Figures
      - 0.496
      - 0.496
      - output pin drive_next of the pump's xor2_1 below vss
+   * - fs
+     - 15
+     - 0.322
+     - 0.322
+     - drain of the output-gate driver NMOS below its boost p-well
+   * - ff
+     - 0
+     - 0.320
+     - 0.320
+     - restore PMOS drain of boost_b against its n-well at vss
 
-Runs: ``signoff sim signoff/grudge_well.toml settle --corner tt --at code=15`` and ``--corner ss --at code=0`` on commit 69fbda6, schematic. The first landed pump gave 1.06 V cold and 0.71 V running at tt, code 15 (commit 16a089c). The output-switch body junctions, 0.55 to 0.82 V on the first landing, now stay under 0.21 V in a 300 ns run at tt and ss.
+Runs: ``signoff sim signoff/grudge_well.toml settle --corner C --at code=N`` for each row, on commit 69fbda6, schematic. The first landed pump gave 1.06 V cold and 0.71 V running at tt, code 15 (commit 16a089c). The output-switch body junctions, 0.55 to 0.82 V on the first landing, now stay under 0.21 V in a 300 ns run at tt and ss.
 
 What is left
 ------------
