@@ -22,6 +22,14 @@ Figures
      - 15
      - 2.077
      - the pump's state flop, drive against drive_b
+   * - tt
+     - 0
+     - 2.063
+     - the pump's inv_1 after the plate timing, late_b against late_buf
+   * - sf
+     - 15
+     - 2.301
+     - the pump's state flop, drive against drive_b
    * - ss
      - 0
      - 2.116

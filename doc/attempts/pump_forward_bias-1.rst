@@ -24,6 +24,16 @@ Figures
      - 0.306
      - 0.306
      - restore PMOS drain of boost_b against its n-well at vss
+   * - tt
+     - 0
+     - 0.303
+     - 0.303
+     - restore PMOS drain of boost_b against its n-well at vss
+   * - sf
+     - 15
+     - 0.348
+     - 0.348
+     - restore PMOS drain of boost_b against its n-well at vss
    * - ss
      - 0
      - 0.496
