@@ -30,6 +30,14 @@ Figures
      - 15
      - 2.301
      - the pump's state flop, drive against drive_b
+   * - sf
+     - 0
+     - 2.289
+     - the pump's state flop, drive against drive_b
+   * - ff
+     - 15
+     - 2.300
+     - the pump's state flop, drive against drive_b
    * - ss
      - 0
      - 2.116
@@ -43,7 +51,7 @@ Figures
      - 2.309
      - the pump's inv_1 after the plate timing, late_b against late_buf
 
-Runs: ``signoff sim signoff/grudge_well.toml settle --corner C --at code=N`` for each row, on commit 69fbda6, schematic. Every device that exceeds the bound is a kit cell in the pump's timing logic, whose pins ring past the rails.
+Runs: ``signoff sim signoff/grudge_well.toml settle --corner C --at code=N`` for each row, on commit 69fbda6, schematic. ss at code 15 and fs at code 0 were not run. Every device that exceeds the bound is a kit cell in the pump's timing logic, whose pins ring past the rails.
 
 What is left
 ------------

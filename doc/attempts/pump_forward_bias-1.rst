@@ -34,6 +34,16 @@ Figures
      - 0.348
      - 0.348
      - restore PMOS drain of boost_b against its n-well at vss
+   * - sf
+     - 0
+     - 0.339
+     - 0.339
+     - restore PMOS drain of boost_b against its n-well at vss
+   * - ff
+     - 15
+     - 0.328
+     - 0.328
+     - restore PMOS drain of boost_b against its n-well at vss
    * - ss
      - 0
      - 0.496
@@ -50,7 +60,7 @@ Figures
      - 0.320
      - restore PMOS drain of boost_b against its n-well at vss
 
-Runs: ``signoff sim signoff/grudge_well.toml settle --corner C --at code=N`` for each row, on commit 69fbda6, schematic. The first landed pump gave 1.06 V cold and 0.71 V running at tt, code 15 (commit 16a089c). The output-switch body junctions, 0.55 to 0.82 V on the first landing, now stay under 0.21 V in a 300 ns run at tt and ss.
+Runs: ``signoff sim signoff/grudge_well.toml settle --corner C --at code=N`` for each row, on commit 69fbda6, schematic. ss at code 15 and fs at code 0 were not run. The first landed pump gave 1.06 V cold and 0.71 V running at tt, code 15 (commit 16a089c). The output-switch body junctions, 0.55 to 0.82 V on the first landing, now stay under 0.21 V in a 300 ns run at tt and ss.
 
 What is left
 ------------
