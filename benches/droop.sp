@@ -59,6 +59,10 @@ cresolved2 resolved2 vss 5f ; as cleaky2
 .ic v(xreplica0.reference_q6)=0 v(xreplica0.reference_qb6)=1.5
 .ic v(xreplica0.q7)=0 v(xreplica0.qb7)=1.5
 .ic v(xreplica0.reference_q7)=0 v(xreplica0.reference_qb7)=1.5
+.ic v(xreplica0.reference_q8)=0 v(xreplica0.reference_qb8)=1.5
+.ic v(xreplica0.reference_q9)=0 v(xreplica0.reference_qb9)=1.5
+.ic v(xreplica0.reference_q10)=0 v(xreplica0.reference_qb10)=1.5
+.ic v(xreplica0.reference_q11)=0 v(xreplica0.reference_qb11)=1.5
 .ic v(xreplica0.q8)=0 v(xreplica0.qb8)=1.5
 .ic v(xreplica0.q9)=0 v(xreplica0.qb9)=1.5
 .ic v(xreplica0.q10)=0 v(xreplica0.qb10)=1.5
@@ -83,6 +87,10 @@ cresolved2 resolved2 vss 5f ; as cleaky2
 .ic v(xreplica1.reference_q6)=0 v(xreplica1.reference_qb6)=1.5
 .ic v(xreplica1.q7)=0 v(xreplica1.qb7)=1.5
 .ic v(xreplica1.reference_q7)=0 v(xreplica1.reference_qb7)=1.5
+.ic v(xreplica1.reference_q8)=0 v(xreplica1.reference_qb8)=1.5
+.ic v(xreplica1.reference_q9)=0 v(xreplica1.reference_qb9)=1.5
+.ic v(xreplica1.reference_q10)=0 v(xreplica1.reference_qb10)=1.5
+.ic v(xreplica1.reference_q11)=0 v(xreplica1.reference_qb11)=1.5
 .ic v(xreplica1.q8)=0 v(xreplica1.qb8)=1.5
 .ic v(xreplica1.q9)=0 v(xreplica1.qb9)=1.5
 .ic v(xreplica1.q10)=0 v(xreplica1.qb10)=1.5
@@ -107,6 +115,10 @@ cresolved2 resolved2 vss 5f ; as cleaky2
 .ic v(xreplica2.reference_q6)=0 v(xreplica2.reference_qb6)=1.5
 .ic v(xreplica2.q7)=0 v(xreplica2.qb7)=1.5
 .ic v(xreplica2.reference_q7)=0 v(xreplica2.reference_qb7)=1.5
+.ic v(xreplica2.reference_q8)=0 v(xreplica2.reference_qb8)=1.5
+.ic v(xreplica2.reference_q9)=0 v(xreplica2.reference_qb9)=1.5
+.ic v(xreplica2.reference_q10)=0 v(xreplica2.reference_qb10)=1.5
+.ic v(xreplica2.reference_q11)=0 v(xreplica2.reference_qb11)=1.5
 .ic v(xreplica2.q8)=0 v(xreplica2.qb8)=1.5
 .ic v(xreplica2.q9)=0 v(xreplica2.qb9)=1.5
 .ic v(xreplica2.q10)=0 v(xreplica2.qb10)=1.5

@@ -85,6 +85,10 @@ cresolved1 resolved1 vss 5f ; as cleaky1
 .ic v(xreplica0.reference_q6)=0 v(xreplica0.reference_qb6)=1.5
 .ic v(xreplica0.q7)=0 v(xreplica0.qb7)=1.5
 .ic v(xreplica0.reference_q7)=0 v(xreplica0.reference_qb7)=1.5
+.ic v(xreplica0.reference_q8)=0 v(xreplica0.reference_qb8)=1.5
+.ic v(xreplica0.reference_q9)=0 v(xreplica0.reference_qb9)=1.5
+.ic v(xreplica0.reference_q10)=0 v(xreplica0.reference_qb10)=1.5
+.ic v(xreplica0.reference_q11)=0 v(xreplica0.reference_qb11)=1.5
 .ic v(xreplica0.q8)=0 v(xreplica0.qb8)=1.5
 .ic v(xreplica0.q9)=0 v(xreplica0.qb9)=1.5
 .ic v(xreplica0.q10)=0 v(xreplica0.qb10)=1.5
@@ -109,6 +113,10 @@ cresolved1 resolved1 vss 5f ; as cleaky1
 .ic v(xreplica1.reference_q6)=0 v(xreplica1.reference_qb6)=1.5
 .ic v(xreplica1.q7)=0 v(xreplica1.qb7)=1.5
 .ic v(xreplica1.reference_q7)=0 v(xreplica1.reference_qb7)=1.5
+.ic v(xreplica1.reference_q8)=0 v(xreplica1.reference_qb8)=1.5
+.ic v(xreplica1.reference_q9)=0 v(xreplica1.reference_qb9)=1.5
+.ic v(xreplica1.reference_q10)=0 v(xreplica1.reference_qb10)=1.5
+.ic v(xreplica1.reference_q11)=0 v(xreplica1.reference_qb11)=1.5
 .ic v(xreplica1.q8)=0 v(xreplica1.qb8)=1.5
 .ic v(xreplica1.q9)=0 v(xreplica1.qb9)=1.5
 .ic v(xreplica1.q10)=0 v(xreplica1.qb10)=1.5

@@ -46,6 +46,10 @@ iprobe_rref 0 xreplica.rref dc 0 ac 0
 .nodeset v(xreplica.reference_q5)=0 v(xreplica.reference_qb5)=1.5
 .nodeset v(xreplica.reference_q6)=0 v(xreplica.reference_qb6)=1.5
 .nodeset v(xreplica.reference_q7)=0 v(xreplica.reference_qb7)=1.5
+.nodeset v(xreplica.reference_q8)=0 v(xreplica.reference_qb8)=1.5
+.nodeset v(xreplica.reference_q9)=0 v(xreplica.reference_qb9)=1.5
+.nodeset v(xreplica.reference_q10)=0 v(xreplica.reference_qb10)=1.5
+.nodeset v(xreplica.reference_q11)=0 v(xreplica.reference_qb11)=1.5
 
 .control
 set num_threads=1

@@ -123,8 +123,8 @@ xjunction_low vss vss vss vpw sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=51.25 pd=492
 .csparam target_v={target}
 
 .control
-* a step bound of 0.2 ns gives the 0.1 ns figures at a third of the CPU
-tran 0.2n 4.1u
+* a step bound of 0.5 ns, and a run that ends 3.3 us after the release
+tran 0.5n 3.35u
 
 * take the release from the controller's clamp flop
 let half = 0.5*v(vdd)[0]

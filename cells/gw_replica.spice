@@ -23,8 +23,8 @@ xcell15 rbl rbl vss q15 qb15 rbl vdd vss vpw gw_bitcell
 
 * hold twice an undosed cell on rref
 * Enclosed-layout cells have no trench edge, so the dose model adds nothing here. Their p-well is at vss.
-* One such cell holds about four times a plain cell's current at 105 C (3.9 at ss, 4.1 at tt), so eight
-* of them stand for twice the sixteen replica cells.
+* With the drawn cell's junctions one such cell holds 2.2 to 3.4 times a plain cell's current at 105 C,
+* depending on the corner, so twelve of them stand for twice the sixteen replica cells in the middle of that range.
 xreference0 rref rref vss reference_q0 reference_qb0 rref vdd vss vss gw_refcell
 xreference1 rref rref vss reference_q1 reference_qb1 rref vdd vss vss gw_refcell
 xreference2 rref rref vss reference_q2 reference_qb2 rref vdd vss vss gw_refcell
@@ -33,6 +33,10 @@ xreference4 rref rref vss reference_q4 reference_qb4 rref vdd vss vss gw_refcell
 xreference5 rref rref vss reference_q5 reference_qb5 rref vdd vss vss gw_refcell
 xreference6 rref rref vss reference_q6 reference_qb6 rref vdd vss vss gw_refcell
 xreference7 rref rref vss reference_q7 reference_qb7 rref vdd vss vss gw_refcell
+xreference8 rref rref vss reference_q8 reference_qb8 rref vdd vss vss gw_refcell
+xreference9 rref rref vss reference_q9 reference_qb9 rref vdd vss vss gw_refcell
+xreference10 rref rref vss reference_q10 reference_qb10 rref vdd vss vss gw_refcell
+xreference11 rref rref vss reference_q11 reference_qb11 rref vdd vss vss gw_refcell
 
 * precharge both lines
 * Long channels keep the off-state current near 1 pA at 105 C, because it restores the line during the window.
@@ -42,7 +46,7 @@ xpre_rref rref rpre_b vdda vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.061 pd=
 * match the line capacitances
 * A reference cell loads its line with about 11.8 fF and a bit cell with 5.8 fF, and rref carries the
 * trip preamplifier as well, so rbl gets the difference as MIM.
-xmatch_rbl rbl vss sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63 ; 5.3 fF, the difference at tt 105 C from a 100 MHz line impedance with the drawn cell junctions
+xmatch_rbl rbl vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF, the difference at tt 105 C from a 100 MHz line impedance, with twelve reference cells on rref
 
 * estimate the wire loads
 cwire_rbl rbl vss 10f ; wire load estimate, 16 cell pitches of met2 plus the comparator run
