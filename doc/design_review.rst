@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reviewers who had only the specification and the plan. A second reading of the plan later added five calibration and sequencing cases (C1 to C5). Every finding below was worked as a concrete case. The table gives the fix and the bench or run that covers it, and says whether that bench exists yet.
+The plan was reviewed before any circuit work by reviewers who had only the specification and the plan. A second reading of the plan later added five calibration and sequencing cases (C1 to C5), a review of the first landed circuit added L1 to L13, and a review of the changed plan added P1 to P3. Every finding below was worked as a concrete case. The table gives the fix and the bench or run that covers it, and says whether that bench exists yet.
 
 Findings
 --------
@@ -20,7 +20,7 @@ Findings
      - high
      - Level shifters, divider switches and the clamp swing between vdd and the well. At ff 1.98 V and code 15 a 1.8 V NMOS there would see 2.58 V from gate to source, and the pump's flying nodes reach 2 vdd minus the well voltage.
      - Every device spanning the vdd and well domains, and every pump switch, is nfet_g5v0d10v5 or pfet_g5v0d10v5.
-     - func and settle print a bound on the largest terminal voltage of the 1.8 V devices they watch. Both bounds are still above vdd (settle 2.07 to 2.14 V at tt on the schematic, in the sign-off run of commit 1f2e368), so the finding stays open in the pending list.
+     - settle bounds every 1.8 V device by its own terminal pairs (see L4). func still bounds only the array nodes it watches. The settle bound is above 1.98 V at most corners, so the finding stays open in the pending list.
      - yes, open
    * - R2
      - high
@@ -50,13 +50,13 @@ Findings
      - medium
      - With rst_n and bias_en high and no clock yet, the divider lifts an unpumped well by 0.13 to 0.19 V/us into forward bias.
      - The clamp is released only by a clk-clocked flop that has seen bias_en and rst_n high, and closes at once when either falls.
-     - The two-flop release in gw_ctrl is built and run in every macro bench. The power-up bench is not built yet.
-     - partly
+     - powerup (make powerup, outside CI) ramps vref 0.9 us before vdd, starts the clock 5 us after rst_n, drops bias_en while regulating at code 15, stops the clock and raises bias_en again. At tt the well peaks 0.33 V above vss before the clock starts, and the clamp stays closed with the clock stopped (schematic).
+     - yes
    * - R7
      - medium
      - An absolute droop threshold fails at ff and sf, 105 C, because the edge devices alone leak about 100 pA at code 15.
-     - RREF leaks through 16 edgeless nfet_01v8 of twice the access width at zero bias, so a pass means leakage under twice an unirradiated cell. Comparator gates are counted in both lines.
-     - droop bench at ff and sf, 105 C; the model sweep of the chosen code is not built yet.
+     - RREF carries the hold current of reference cells of enclosed-layout NMOS at zero bias, so a pass means hold current under about twice an unirradiated cell (L2, P3).
+     - droop at every corner at 105 C. The model sweep of the chosen code is not built yet.
      - partly
    * - R8
      - medium
@@ -80,7 +80,7 @@ Findings
      - high
      - In the cross-coupled negative pump an output NMOS with its body at the well is forward-biased by about 1.2 V when its flying node swings to -vdd.
      - The output switches keep their bodies at the lower terminal through two body-switch NMOS in their own isolated p-well; the VSS-side switches are PMOS.
-     - settle prints the largest forward bias of any junction in gw_pump. It is 0.68 to 0.72 V while running at tt on the schematic (sign-off run of commit 1f2e368), so the finding stays open in the pending list.
+     - The output switch now closes before its plate falls, with its body on the well (L3). settle prints the largest forward bias of any junction in gw_pump and gw_cmp, which is still above 0.3 V at most corners, so the finding stays open in the pending list.
      - yes, open
 
 Calibration and sequencing cases
@@ -100,8 +100,8 @@ Calibration and sequencing cases
      - medium
      - At tt 105 C the reference droops only about 3.6 mV in the window. A release step of 3 mV lets a replica pass at 3.7 times the zero-dose leakage, so the search stops a few codes early on every die before any offset scatter.
      - Keep the release step just above the comparator's residual offset, and size the RREF leakers so that leakage plus step equals the twice-zero-dose droop at 105 C. The step is 3.6 mV with its source at vref/8. Auto-zero was not added, because a StrongARM has no linear phase in which to store its offset.
-     - droop bench prints the step and the droop from 10 ns after release. The comparator's mismatch offset, the step tap in the macro and the model's systematic shift are not built yet.
-     - partly
+     - Superseded by L2 and P2: the step is gone, and gw_dcmp stores the difference 10 ns after release. droop prints both lines and the stored difference.
+     - yes
    * - C2
      - high
      - With cal_en high and bias_en low the search runs on a clamped well, every trial is leaky, and cal_fail rises falsely at code 15.
@@ -112,17 +112,143 @@ Calibration and sequencing cases
      - medium
      - RBL has 16 access drains in the well but RREF has none, so pump ripple moves RBL alone by about 2 mV against a reference droop of 3.6 mV.
      - Two of the smallest kit vpp capacitors from RREF to the well (1.55 fF) match RBL's 1.56 fF of junction to the well at tt, -0.6 V.
-     - droop prints both lines' well capacitance. One replica window on the pumped well, and the residual coupling in the model, are not built yet.
+     - droop_pumped runs one window on the pumped well at tt, 105 C, code 7: the stored difference is 0.27 mV above the held well's, about 0.6 of a code (schematic, first line trim). The model term is not built yet.
      - partly
    * - C4
      - high
      - Stopping clk after release stops the pump while the clamp stays open, and the divider lifts the well past 0 V in about 4 us into forward bias.
      - The pin table requires bias_en low before clk stops, since the clamp closes on bias_en without a clock.
-     - The power-up and clock-stop bench is not built yet.
-     - partly
+     - powerup stops the clock after bias_en falls and raises bias_en again with the clock stopped. At tt the clamp release stays at 0 V until the clock restarts, and the well stays within 1.3 mV of vss (schematic).
+     - yes
    * - C5
      - medium
      - If the comparator strobe and the logic's capture share one edge, each trial reads the previous decision.
      - gw_dcmp decides on the strobe's rise, within 0.31 to 1.19 ns in the droop runs at tt, ss and ff, and the logic captures leaky one clk later.
      - One trial of the calibration logic with the transistor replica; the calibration logic is not built yet.
      - no
+
+Review of the first landed circuit
+----------------------------------
+
+The landed netlists were read block by block, and the short benches were run at the crossings of the specification's ranges. Each finding below was seen in an ngspice run of the landed schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - L1
+     - high
+     - At sf, -40 C, 1.62 V the level shifter's output never rises, so the clamp is never released. At tt, ss and ff, -40 C, 1.62 V it cannot fall once the well is at -0.3 V or lower, so the clamp cannot close and no code bit can change.
+     - Each latch NMOS reaches the well through a series thick NMOS gated like the pull-up of its side, so the latch is cut off while that pull-up pulls.
+     - shift, a row of the project (shifter_flip, at most 3 ns) at every corner at -40 C and 105 C, 1.62 V and 1.98 V, with the well at 0 V and -0.6 V. Every copy flips both ways in all 40 runs, worst 1.90 ns at ss, 105 C, 1.62 V, well at 0 V (schematic, commit 92a8d99).
+     - yes
+   * - L2
+     - high
+     - The replica compared access-device leakage with undosed leakers plus a fixed 3.5 mV step, so the search would choose code 4 at tt 105 C against a target of 11, and code 0 at ss and fs 105 C.
+     - The replica cells hang their supply and both bitlines on rbl, so the line carries the whole hold current. rref carries sixteen reference cells at zero bias. gw_dcmp stores the difference of two preamplifiers 10 ns after release and decides on its change (P2). A trip channel flags a reference that has not moved (P5).
+     - droop at every corner at 105 C and at tt, 27 C prints both droops and the stored difference at codes 0, 7 and 15, the chosen and the target code, and resolved. Chosen against target code, with twelve reference cells: tt 7 against 10, ss 7 against 6, ff 10 against 11, sf 15 against 12, fs 5 against 5 (schematic with the drawn cell junctions). Every window at tt, 27 C reads resolved, which is wrong (P5). The chosen code is interpolated between codes 0, 7 and 15 (schematic).
+     - yes, open
+   * - L3
+     - high
+     - The output-switch body junctions of the pump are forward-biased by 0.55 to 0.82 V while running and by 1.1 V from a cold pump.
+     - The vss switch opens and the output switch closes on one tap of the delay chain, and the plate falls three taps later through a weak 5 V driver. The output switch body sits on the well, and the body switches are gone.
+     - settle prints pump_forward_v at every corner and both codes. The output-switch bodies stay under 0.21 V, but boost-node overshoot and one kit-gate output give 0.30 to 0.50 V against 0.3 V (schematic, commit 69fbda6), so the row is pending with one recorded attempt.
+     - yes, open
+   * - L4
+     - high
+     - At 1.62 V the largest 1.8 V device voltage is 2.00 to 2.08 V, and the well comparator's drains dip to -0.44 V at each strobe. The printed bound paired nodes that share no device.
+     - 5.5 fF MIM capacitors hold the comparator drains near vss. tools/device_bound.py bounds every 1.8 V device by its own terminal pairs and every kit cell at its pins.
+     - settle prints v18_max from the generated bound. It is 1.86 to 2.31 V, every excess a kit-cell pin of the pump timing ringing past the rails (schematic, commit 69fbda6), so the row is pending with one recorded attempt. func keeps its older bound on the array nodes.
+     - yes, open
+   * - L5
+     - medium
+     - The pump timed its power switches from a gate chain instead of a cross-coupled stage.
+     - Not done. Only the boost-restore pair is cross-coupled, and the power switches are still timed by a delay chain of kit cells.
+     - settle.
+     - open
+   * - L6
+     - medium
+     - The pump used sky130_fd_sc_hd__dlygate4sd3_1, whose hvt PMOS fails the model's parameter check at ss, -40 C.
+     - The pump's delay cells are sky130_fd_sc_hd__dlymetal6s2s_1, as in gw_ctrl.
+     - settle at ss as a plain ngspice deck with the model check on was not run.
+     - partly
+   * - L7
+     - medium
+     - A step to less reverse bias is lifted only by the divider current, about 0.2 V/us, close to the planned trial waits.
+     - The trial waits of the calibration logic are set from the measured step times.
+     - codestep steps the code 0 to 15, 15 to 0 and one LSB each way on the bias block with gw_ctrl (make powerup, outside CI). L7_FIGURES
+     - yes
+   * - L8
+     - margin
+     - Ripple at ss, code 0 was 28.2 mV against 30 mV.
+     - Two more well capacitors (12.6 pF in all) and the new stroke timing.
+     - settle: ripple 13.5 to 17.4 mV at every corner and code run (schematic, commit 69fbda6).
+     - yes
+   * - L9
+     - margin
+     - With the lower dose the hold ratio at ss, 105 C is 0.42, because junction and periphery leakage on the precharged bitlines do not follow the well. The row is judged at the higher dose.
+     - None yet. The periphery part is mostly n+ junctions of the isolation, write driver and sense devices in the substrate, which no well bias reaches.
+     - leak at ss, 105 C with edge_dvt 0.1 (outside CI): ratio 0.423 on the schematic column with the first junction estimates, and 0.556 on the extracted column, whose junctions (1.82 nA) and bitline periphery (0.77 nA) do not follow the well.
+     - yes
+   * - L10
+     - margin
+     - CI took 83 minutes before the drawn column, the model and the logic.
+     - The macro decks start without an operating point, bypass quiet devices and read standby over 0.6 us; saoff steps at 50 ps; settle at a 0.5 ns step bound and ends 3.3 us after release.
+     - .ci/run prints its wall time and each run's CPU time. L10_FIGURE
+     - yes
+   * - L11
+     - low
+     - With KLU the macro's operating point left every cell at q = qb, drawing about 1 mA from vdda.
+     - Every macro deck sets all 256 cells by .ic and starts without an operating point. A written row starts from the complement of its first write.
+     - func and standby print vdda current at the first clock edge.
+     - yes
+   * - L12
+     - low
+     - The leak bench's absolute check on the edge current stopped it at -40 C.
+     - The check is relative to the cell's channel current.
+     - leak at ss and fs, -40 C, which runs to its end. The ratios there (0.66 and 0.67) sit at the simulator's floor, where gmin across every junction carries most of the 6 pA of I(vdda).
+     - yes
+   * - L13
+     - low
+     - The settle bench drove the pump phase from a bench pulse.
+     - settle carries gw_ctrl's own lines for the clock divider, the clamp release and the code mux, and a test holds them equal to gw_ctrl.
+     - settle; tests/test_settle_bench.py.
+     - yes
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - P1
+     - high
+     - An output switch gated straight from the opposite flying node sees at most abs(vpw) of drive and conducts only once its own node is 0.8 to 1.1 V below ground.
+     - The output switch gate is driven from vdd down to its boost node, and the output switch closes before the plate falls. The power stage is not cross-coupled (L5).
+     - settle prints the forward bias at codes 0 and 15 (L3).
+     - partly
+   * - P2
+     - high
+     - A comparator offset stored during precharge leaves the lines' reset noise and the release step in the decision, against about 1 mV a code near the target.
+     - gw_dcmp stores the preamplifier outputs on 50 fF capacitors 10 ns after release, and decides on the change since then.
+     - droop prints both lines and the stored difference; dcmp_offset gives an offset sigma of 9.6 mV over 22 seeds at tt, 105 C, because the latch offset is divided only by a preamplifier gain of about 6, so it is pending.
+     - yes, open
+   * - P3
+     - high
+     - Enclosed-layout reference devices simulated as plain cells would make RREF about 4.3 times an undosed cell on silicon while the bench shows 2.
+     - Each reference NMOS is nfet_01v8 at 1.5 um with no dose device, with the drawn cell's junctions, sixteen cells on rref.
+     - droop prints the undosed and the reference cell current at every corner; gw_replica and gw_refcell carry the sizes.
+     - yes
