@@ -93,3 +93,54 @@ Sense-amplifier offset from the column wiring
 
 Column read bench relied on the output latch's start state
     colread first timed a falling dout on the read of a 0, but the latch starts wherever the operating point leaves it. At ss on the schematic it started low and the bench gave no figure. The bench now reads row 1 first, and requires dout high at 25 ns and falling after sae on row 0.
+
+Level shifter could not flip on a pumped well
+    At sf, -40 C, 1.62 V with the well at -0.6 V no shifter output flipped. The thick-oxide pull-up has only vdd of drive against a latch NMOS with vdd plus abs(vpw). Each latch NMOS now reaches vpw through a series thick NMOS gated like the pull-up of its side. While that pull-up is on, the series gate sits at vss and sees at most abs(vpw) of drive. Every copy now flips both ways within 1.9 ns at every corner, at both temperatures and supplies, and with the well at 0 V and -0.6 V.
+
+Plate fell before the output switch conducted
+    In the landed pump the plate fell two delays after drive and the output switch turned on three delays after, so the flying node swung toward minus vdd and forward-biased the output body by 0.55 to 0.82 V. The vss switch now opens and the output switch closes on one tap, and the plate falls three taps later through a weak 5 V driver. The output body sits on vpw, and the body switches were removed.
+
+Floating flying node let the plate fall at once
+    With the vss switch open and the output switch not yet on, the plate sees only the series capacitance and fell 0.8 V in 0.4 ns, which dragged the flying node 0.5 V below vpw. dlymetal6s2s_1 cells give only about 0.08 ns each at tt, so four of them were too short a gap. The plate now waits twelve cells behind drive, and the output-gate pull-up is W 3.
+
+Output-gate driver drain forward-biased by its boost node
+    When the driver's hold input fell on the same edge as the boost node rose, the gate lagged its boost p-well by 0.46 V. The boost nodes now rise behind small gates (inv_1, buf_1), so the gate rises first.
+
+Boost node overshot vss
+    A rising boost node overshot vss by 0.31 V while its restore PMOS was off. Both boost nodes now move on one tap, one down as the other rises, so the restore PMOS of the rising node is on.
+
+Device bound shadowed by a control vector
+    The settle control section defined a vector named low, and the bound include's v(low) read it instead of the net, which gave a false 2.41 V. No control vector in the deck is named after a net now.
+
+Long delay cells replaced
+    gw_pump's five dlygate4sd3_1 cells are replaced by twenty dlymetal6s2s_1 cells, the cells gw_ctrl uses.
+
+Settle bench too slow for CI
+    With gw_ctrl's divider lines, the pump's twenty delay cells and the extracted column, settle took 934 to 1209 CPU-seconds a run at a 0.2 ns step over 4.1 us, ten runs in all. The bench now runs at a 0.5 ns step bound and ends 3.3 us after the release. At tt code 15 it gives 1.52 us and 16.5 mV against 1.50 us and 14.7 mV, and at sf code 0 0.14 us and 17.0 mV against 0.12 us and 17.4 mV, in 688 and 637 CPU-seconds.
+
+Replica passed on access leakage alone
+    The first replica put only the access devices on its line, with a fixed 3.5 mV step on the reference. Access leakage falls 11 times from 0 to -0.6 V at tt, 105 C while the whole cell's falls 8.5 times, and the step does not follow leakage, so that replica chose code 4 at tt, 105 C against a target of 11. The replica cells now hang their supply and both bitlines on rbl, so the line carries the whole hold current.
+
+Reference cell count moved with the cell junctions
+    A reference cell of enclosed-layout NMOS simulated as nfet_01v8 at 1.5 um held 3.2 to 4.6 times a plain undosed cell at 105 C with the first junction estimates, so eight of them stood for twice the sixteen replica cells. With the drawn cell's junctions a plain cell holds more and the ratio fell to 2.2 to 3.4, and eight cells chose code 14 against 6 at ss. Sixteen cells chose 1 to 4 codes early at tt, ff and fs. Twelve cells give tt 7 against 10, ss 7 against 6, ff 10 against 11, sf 15 against 12 and fs 5 against 5. The ratio moves with the corner because the reference holds channel current while a plain cell holds more junction current, so no fixed count is right everywhere.
+
+Reference line loaded twice as much as the replica line
+    A reference cell loads its line with 11.8 fF against 5.8 fF for a bit cell, and rref also carries the trip preamplifier. A MIM capacitor on rbl matches the lines, 171.5 and 172.0 fF at tt, 105 C with twelve reference cells.
+
+Comparator kickback with small store capacitors
+    With 32 fF store capacitors, a 2.5/1.0 latch pair and the latch tail reset to vdd, firing pulled the floating latch gates from 1.8 V to 1.1 V, and -15.7 mV at the gates came out leaky. The latch pair is now 1.5/0.5, the tail is not reset, and the store capacitors are 50 fF.
+
+Two latches fired together shifted the droop decision
+    Firing the droop and trip latches on one edge gave the droop decision 1.3 mV of offset at nominal matching (tt, 105 C), because the trip latch kicks rref through its preamplifier. The droop latch now fires on strobe rise and the trip latch on strobe fall, both held until sample falls. The nominal offset is -0.17 mV at tt and -0.04 mV at ss, 105 C.
+
+Preamplifier still settling at the store
+    With 100 kohm loads and 100 fF store capacitors the preamplifier settled in about 10 ns, so the release step was still settling when the outputs were stored, and the trip read 3.7 to 4.2 mV in the droop bench. The loads are now 50 kohm at twice the current with 50 fF, about 3 ns.
+
+Replica droop bench operating point with gmin 1e-18
+    With cell states given by .nodeset, gmin stepping and source stepping failed, and the fallback left every cell at q = qb drawing about 7 uA. The bench sets cell states by .ic and takes every hold current as the mean over 0.6 to 1.0 us of the transient. At abstol 1e-18 the transient stopped at 6.8 ns on an edge device's gate-shift source, so the bench runs at 1e-17.
+
+Trip decision on floating lines
+    The trip channel compares rref with a node held on 1 pF. When the lines float, the trip latch's kick moves rref far more than the held node through the preamplifier's gate-drain capacitance. With floating lines the trip read -4.45 mV at tt, 27 C, and the droop bench flags every window at tt, 27 C as resolved although rref falls 0.15 mV. This is not fixed and stays in the pending list.
+
+Power-up clock at half amplitude
+    The first power-up bench added two clock pulse trains through equal resistors into one node, so the clock swung only half the supply and the clamp was never released. The two trains are now voltage sources in series.
