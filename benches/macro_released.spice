@@ -8,9 +8,12 @@
 .ic v(xmacro.xctrl.xclamp_reg.a_1283_21#)=0 v(xmacro.xctrl.xclamp_reg.a_1108_47#)=1.6
 .ic v(xmacro.xctrl.xclamp_reg.a_543_47#)=0 v(xmacro.xctrl.xclamp_reg.a_761_289#)=1.6
 
-* Pump nodes that hang on capacitors alone start at 0 V, as they are after a clamped start; an operating point leaves them near vdd.
-.ic v(xmacro.xbias.xpump.boost_a)=0 v(xmacro.xbias.xpump.boost_b)=0 v(xmacro.xbias.xpump.fly_a)=0 v(xmacro.xbias.xpump.fly_b)=0
-.ic v(xmacro.xbias.xpump.body_a)=0 v(xmacro.xbias.xpump.body_b)=0
+* Pump nodes that hang on capacitors alone start where the pump's own idle cycle leaves them: with drive low, side a at vss and side b a supply below.
+.ic v(xmacro.xbias.xpump.drive)=0
+.ic v(xmacro.xbias.xpump.boost_a)=0
+.ic v(xmacro.xbias.xpump.boost_b)={-vdd}
+.ic v(xmacro.xbias.xpump.fly_a)=0
+.ic v(xmacro.xbias.xpump.fly_b)=0
 
 * Supplies, reference and bitlines start at their levels.
 * The decks start without an operating point, and a supply stepping up from 0 V at the first point would couple
