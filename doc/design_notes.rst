@@ -144,3 +144,50 @@ Trip decision on floating lines
 
 Power-up clock at half amplitude
     The first power-up bench added two clock pulse trains through equal resistors into one node, so the clock swung only half the supply and the clamp was never released. The two trains are now voltage sources in series.
+
+Crossings
+---------
+
+Each block's shortest bench was run once, outside CI, at the corners that the specification's ranges allow beyond the sign-off's own (``benches/crossings.toml``, ``make crossings``). Slow and cold at 1.62 V, sf hot at 1.98 V and fs cold at 1.62 V are the sign-off's ss, sf and fs corners, so CI runs them. Every figure below is from ``signoff sim benches/crossings.toml`` on commit 275ad38, with the drawn column extracted where a bench holds it and the rest on the schematic. No block stopped working and no row was missed at these corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff, 105 C, 1.62 V
+     - ss, -40 C, 1.62 V, R and C low
+     - ff, 105 C, 1.98 V, R and C high
+   * - iread (ratio)
+     - 0.913
+     - 0.864
+     - 0.948
+   * - leak at 105 C (ratio)
+     - 0.147
+     - 0.224
+     - 0.158
+   * - saoff, 5 seeds (mV)
+     - -14.9 to +3.4
+     - -7.6 to +11.5
+     - -17.6 to +2.0
+   * - access (ns, clock fall to dout)
+     - 11.40 (1.35)
+     - 12.21 (2.16)
+     - 11.02 (0.97)
+
+The level shifters are held at every process corner at both temperature and supply ends by the shifter_flip row in CI. settle and droop were not run at these three corners.
+
+Other runs outside CI, on the same commit unless named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+   * - leak at ss and fs, -40 C (``make crossings``)
+     - ratio 0.659 and 0.671, at the simulator's floor: gmin across every junction carries most of the 6 pA of I(vdda), so cold hold-leakage figures are simulator-limited
+   * - leak at ss, 105 C, edge_dvt 0.1 (lower dose)
+     - ratio 0.556 on the extracted column (commit 60415b5): junction 1.82 nA and periphery 0.77 nA of I(vdda) do not follow the well
+   * - rdisturb at sf, 1.98 V, 105 C, 30 seeds at each well level (``make cellmargin``)
+     - no cell flipped; read bump 228 mV mean, 11 mV sigma, 254 mV worst, at both well levels (commit fd35c1a, with the first junction estimates)
+   * - cwrite at fs, 1.62 V, -40 C, 30 seeds at each well level (``make cellmargin``)
+     - every cell written, 0.048 to 0.070 ns from word-line rise to the flip (commit fd35c1a)
