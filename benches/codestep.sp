@@ -49,9 +49,22 @@ let final = length(time) - 1
 
 * time from each step to the last exit from the 25 mV band before the next step
 * Steps: 0 to 15, 15 to 0, 0 to 1, 1 to 0.
-compose starts values $&t_up_s $&t_down_s $&t_lsb_up_s $&t_lsb_down_s
-compose ends values $&t_down_s $&t_lsb_up_s $&t_lsb_down_s $&t_stop_s
-compose targets values -0.6 -0.1 -0.1333 -0.1
+* A compose list of negative values reads as one expression, so each entry is set apart.
+let starts = vector(4)
+let ends = vector(4)
+let targets = vector(4)
+let starts[0] = $&t_up_s
+let starts[1] = $&t_down_s
+let starts[2] = $&t_lsb_up_s
+let starts[3] = $&t_lsb_down_s
+let ends[0] = $&t_down_s
+let ends[1] = $&t_lsb_up_s
+let ends[2] = $&t_lsb_down_s
+let ends[3] = $&t_stop_s
+let targets[0] = -0.6
+let targets[1] = -0.1
+let targets[2] = -0.1333
+let targets[3] = -0.1
 let step = 0
 while step < 4
   let start = starts[step]
