@@ -191,3 +191,38 @@ Other runs outside CI, on the same commit unless named:
      - no cell flipped; read bump 228 mV mean, 11 mV sigma, 254 mV worst, at both well levels (commit fd35c1a, with the first junction estimates)
    * - cwrite at fs, 1.62 V, -40 C, 30 seeds at each well level (``make cellmargin``)
      - every cell written, 0.048 to 0.070 ns from word-line rise to the flip (commit fd35c1a)
+
+Power-up, clamp and clock stop
+------------------------------
+
+``make powerup`` runs the bias block with gw_ctrl's divider and release (benches/bias_harness.spice) from a cold start: vref rises 0.9 us before vdd, rst_n rises 1.5 us after vdd, the clock starts 5 us after rst_n at code 15, bias_en falls 2 us later, the clock stops 0.3 us after that, bias_en rises again with the clock stopped, and the clock restarts 0.3 us later. Figures from ``signoff sim signoff/grudge_well.toml powerup`` on commit e8f94cd, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, -40 C, 1.62 V
+     - ff, 105 C, 1.62 V
+   * - Well above vss before the clock, vref leading vdd (V)
+     - 0.178
+     - 0.255
+   * - Settle to within 25 mV of -0.6 V from the clock start (us)
+     - 1.81
+     - not within 2 us (-0.545 V at 2 us)
+   * - Well with bias_en low, clock running, then stopped (mV)
+     - 1.22
+     - 1.88
+   * - Peak clamp current (uA)
+     - 551
+     - 398
+   * - bias_en fall to the well within 25 mV of vss (ns)
+     - 54.9
+     - 54.2
+   * - Clamp release with bias_en high and the clock stopped (mV)
+     - 0.57
+     - 0.71
+   * - Settle again after the clock restarts (us)
+     - 1.80
+     - not within 2.1 us
+
+At ff, 105 C, 1.62 V the pump's smaller strokes at the low supply against the hot well load leave the well 55 mV short of the code 15 target 2 us after the clock starts. The settle row is judged at ff with 1.98 V, where the well settles in 1.44 us, so this crossing is listed in signoff/pending.

@@ -50,7 +50,7 @@ Findings
      - medium
      - With rst_n and bias_en high and no clock yet, the divider lifts an unpumped well by 0.13 to 0.19 V/us into forward bias.
      - The clamp is released only by a clk-clocked flop that has seen bias_en and rst_n high, and closes at once when either falls.
-     - powerup (make powerup, outside CI) ramps vref 0.9 us before vdd, starts the clock 5 us after rst_n, drops bias_en while regulating at code 15, stops the clock and raises bias_en again. At tt the well peaks 0.33 V above vss before the clock starts, and the clamp stays closed with the clock stopped (schematic).
+     - powerup (make powerup, outside CI) ramps vref 0.9 us before vdd, starts the clock 5 us after rst_n, drops bias_en while regulating at code 15, stops the clock and raises bias_en again. The well peaks 0.18 V above vss at ss, -40 C and 0.26 V at ff, 105 C, both at 1.62 V, before the clock starts, and the clamp stays closed with the clock stopped (schematic, commit e8f94cd).
      - yes
    * - R7
      - medium
@@ -118,7 +118,7 @@ Calibration and sequencing cases
      - high
      - Stopping clk after release stops the pump while the clamp stays open, and the divider lifts the well past 0 V in about 4 us into forward bias.
      - The pin table requires bias_en low before clk stops, since the clamp closes on bias_en without a clock.
-     - powerup stops the clock after bias_en falls and raises bias_en again with the clock stopped. At tt the clamp release stays at 0 V until the clock restarts, and the well stays within 1.3 mV of vss (schematic).
+     - powerup stops the clock after bias_en falls and raises bias_en again with the clock stopped. At ss, -40 C and ff, 105 C, both at 1.62 V, the clamp release stays within 1 mV of vss until the clock restarts, and the clamped well within 1.9 mV of vss (schematic, commit e8f94cd).
      - yes
    * - C5
      - medium
