@@ -84,9 +84,9 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, Python 3 with
 
 ## Operating the macro
 
-Hold rst_n low while vdd ramps, and never let vref lead vdd: with vdd at 0 the divider pulls the well toward vref. Raise rst_n and bias_en with the clock running. The clamp is released by a flop clocked by clk two cycles after it has seen both high, and from a well at 0 V the pump reaches its target within the settle time in the table.
+Hold rst_n low while vdd ramps, and never let vref lead vdd: with vdd at 0 the divider pulls the well toward vref, and in the power-up bench a vref that leads vdd by 0.9 us lifts the well 0.18 V (ss, -40 C) to 0.26 V (ff, 105 C) above vss before the clock starts. Raise rst_n and bias_en with the clock running. The clamp is released by a flop clocked by clk two cycles after it has seen both high, and from a well at 0 V the pump reaches its target within the settle time in the table.
 
-The pump runs only while clk runs. Bring bias_en low before you stop clk, because the clamp closes on bias_en without a clock. With the clock stopped and the clamp open, the divider lifts the well through 0 V in a few microseconds and forward-biases the cell junctions.
+The pump runs only while clk runs. Bring bias_en low before you stop clk, because the clamp closes on bias_en without a clock, within 55 ns and with up to 0.55 mA of clamp current. With the clock stopped, raising bias_en leaves the clamp closed until the clock runs again. With the clock stopped and the clamp open, the divider lifts the well through 0 V in a few microseconds and forward-biases the cell junctions.
 
 Array hold leakage is the current of vdda. The isolation junctions of the deep n-well carry a current of vdd, which is not folded into the array figure.
 
