@@ -26,29 +26,31 @@ Every block is hand-written SPICE on the SKY130 kit and simulated in ngspice. Th
 
 ## Results
 
-Figures come from `signoff run signoff/grudge_well.toml` on commit 1f2e368 (2026-12-20), whose circuits and benches are those of this version. Every figure is simulated from the schematics with estimated junction areas and wire loads. No row is judged on an extracted layout yet, because the column is not drawn. Each figure is the worst over the corners that the row names, with the dose model at its higher level (edge threshold lowered by 200 mV). That run was stopped after the settle bench, so the standby figure comes from a shorter run of the same deck (mean over 100 to 300 ns instead of 200 to 1200 ns). The bitline_differential and sense_offset_sigma figures come from the `.ci/run` of commit 313afbf, which had finished those rows at every corner when this table was written.
+Figures come from one `.ci/run` on a clean clone of commit 9e4f4b5 (2026-12-21), whose circuits and benches are those of this version. The bit column is the extracted layout in every row that holds it (function, hold leakage, bitline differential, sense offset, read access, standby and the settle load). Every other block is simulated from its schematic with estimated junction areas and wire loads, so signoff labels the rows "schematic". Each figure is the worst over the corners that the row names, with the dose model at its higher level (edge threshold lowered by 200 mV).
 
 | Row | Limit | Figure | Worst corner | From |
 |---|---|---|---|---|
-| function_typical | 512 bits | 512 bits | tt | schematic |
-| function | 512 bits | 512 bits | every corner | schematic |
-| hold_leakage_ratio | at most 0.3333 | 0.223 | fs, 105 C | schematic |
-| read_current_ratio | at least 0.75 | 0.864 | ss | schematic |
-| bitline_differential | at least 120 mV | 1668 mV | fs, 105 C | schematic (extracted not yet) |
-| sense_offset_sigma | at most 15 mV | 9.96 mV | ff, 30 seeds | schematic (extracted not yet) |
-| read_access | at most 14 ns | 11.12 ns | ss | schematic (extracted not yet) |
-| well_settle_time | at most 3 us | 1.34 us | fs, code 15 | schematic |
-| well_ripple | at most 30 mV | 28.2 mV | ss, code 0 | schematic |
-| standby_current | at most 40 uA | 15.7 uA | tt (short run) | schematic |
+| function_typical | 512 bits | 512 bits | tt | extracted column |
+| function | 512 bits | 512 bits | every corner | extracted column |
+| hold_leakage_ratio | at most 0.3333 | 0.287 | fs, 105 C | extracted column |
+| read_current_ratio | at least 0.75 | 0.864 | ss | schematic cell |
+| bitline_differential | at least 120 mV | 1648 mV | ss, 105 C | extracted column |
+| sense_offset_sigma | at most 15 mV | 10.47 mV | ff, 30 seeds | extracted column |
+| read_access | at most 14 ns | 12.22 ns | ss | extracted column |
+| well_settle_time | at most 3 us | 1.90 us | fs, code 15 | schematic, extracted column as load |
+| well_ripple | at most 30 mV | 18.4 mV | fs, code 0 | schematic, extracted column as load |
+| standby_current | at most 40 uA | 27.9 uA | tt | extracted column |
+| shifter_flip (project row) | at most 3 ns | 1.90 ns | ss, 105 C, 1.62 V, well at 0 V | schematic |
+| column_bitline_differential (drawn column) | at least 120 mV | 1648 mV | ss, 105 C | extracted |
 | model_droop_agreement | at most 20% | not built | | model |
 | calibration_yield (stretch) | at least 90% | not built | | model |
 | logic_bench, logic_reset, flow rows | 0 failures, no negative slack | not built | | logic |
 
-Open items, with their reasons, are listed in `signoff/pending`, and CI prints that list.
+The drawn column passes DRC (KLayout deck and Magic's full rules) and LVS, and the planted open deep n-well is caught by LVS. It is 32.4 by 154.3 um (5,004 um2). Open items, with their reasons and best figures, are listed in `signoff/pending`, and CI prints that list. The pump's forward-bias and 1.8 V device-voltage bounds are among them: settle prints 0.28 to 0.52 V of junction forward bias against 0.3 V and 1.84 to 2.31 V against 1.98 V.
 
-Read access splits into the 10 ns high phase of the clock and 1.07 ns from clock fall to the slowest output at ss (0.80 ns of it to sae). The well stays within +12.4 mV and -17.1 mV of its target once settled (ss), against the 25 mV settling band. Standby current splits into 13.7 uA from vdd, 2.0 uA from vref (the divider) and under 0.01 uA from vdda.
+Read access splits into the 10 ns high phase of the clock and 2.17 ns from clock fall to the slowest output at ss (1.44 ns of it to sae), against a 1.2 ns stage budget, because the extracted columns load sae and the sense nodes more than the estimates did. The well stays within +11.9 mV and -11.1 mV of its target once settled, against the 25 mV settling band. Standby current splits into 25.9 uA from vdd, 2.0 uA from vref (the divider) and 0.02 uA from vdda.
 
-A whole `signoff run` is about 400 CPU-minutes of simulation. Each whole-macro function run takes 25 to 33 minutes, and each whole-macro run holds about 3.6 GB, so the Makefile runs five at once. The wall time of a whole sign-off on an 8-core, 24 GB machine is estimated at 90 minutes; no whole run had finished when this table was written.
+A whole `signoff run signoff/grudge_well.toml` is about 270 CPU-minutes of simulation in that run: 110 for the five function runs, 107 for the ten settle runs, and the rest under 20 each. Each whole-macro run holds about 3.9 GB, so the Makefile runs five at once. That CI run used four workers beside four other simulations for most of its length and took TOTAL_WALL; on an otherwise idle 8-core machine with five workers the sign-off is estimated at 60 to 65 minutes.
 
 ## Commands
 
