@@ -50,7 +50,7 @@ The drawn column passes DRC (KLayout deck and Magic's full rules) and LVS, and t
 
 Read access splits into the 10 ns high phase of the clock and 2.17 ns from clock fall to the slowest output at ss (1.44 ns of it to sae), against a 1.2 ns stage budget, because the extracted columns load sae and the sense nodes more than the estimates did. The well stays within +11.9 mV and -11.1 mV of its target once settled, against the 25 mV settling band. Standby current splits into 25.9 uA from vdd, 2.0 uA from vref (the divider) and 0.02 uA from vdda.
 
-A whole `signoff run signoff/grudge_well.toml` is about 270 CPU-minutes of simulation in that run: 110 for the five function runs, 107 for the ten settle runs, and the rest under 20 each. Each whole-macro run holds about 3.9 GB, so the Makefile runs five at once. That CI run used four workers beside four other simulations for most of its length and took TOTAL_WALL; on an otherwise idle 8-core machine with five workers the sign-off is estimated at 60 to 65 minutes.
+A whole `signoff run signoff/grudge_well.toml` is about 270 CPU-minutes of simulation in that run: 110 for the five function runs, 107 for the ten settle runs, and the rest under 20 each. Each whole-macro run holds about 3.9 GB, so the Makefile runs five at once. That CI run used four workers beside four other simulations for most of its length and took 76.5 minutes of wall time; on an otherwise idle 8-core machine with five workers the sign-off is estimated at 60 to 65 minutes.
 
 ## Commands
 
