@@ -158,13 +158,13 @@ The landed netlists were read block by block, and the short benches were run at 
      - high
      - The output-switch body junctions of the pump are forward-biased by 0.55 to 0.82 V while running and by 1.1 V from a cold pump.
      - The vss switch opens and the output switch closes on one tap of the delay chain, and the plate falls three taps later through a weak 5 V driver. The output switch body sits on the well, and the body switches are gone.
-     - settle prints pump_forward_v at every corner and both codes. The output-switch bodies stay under 0.21 V, but boost-node overshoot and one kit-gate output give 0.30 to 0.50 V against 0.3 V (schematic, commit 69fbda6), so the row is pending with one recorded attempt.
+     - settle prints pump_forward_v at every corner and both codes. The output-switch bodies stay under 0.21 V, but boost-node overshoot and one kit-gate output give 0.28 to 0.52 V against 0.3 V over every corner and code in the CI run of commit 9e4f4b5, so the row is pending with one recorded attempt.
      - yes, open
    * - L4
      - high
      - At 1.62 V the largest 1.8 V device voltage is 2.00 to 2.08 V, and the well comparator's drains dip to -0.44 V at each strobe. The printed bound paired nodes that share no device.
      - 5.5 fF MIM capacitors hold the comparator drains near vss. tools/device_bound.py bounds every 1.8 V device by its own terminal pairs and every kit cell at its pins.
-     - settle prints v18_max from the generated bound. It is 1.86 to 2.31 V, every excess a kit-cell pin of the pump timing ringing past the rails (schematic, commit 69fbda6), so the row is pending with one recorded attempt. func keeps its older bound on the array nodes.
+     - settle prints v18_max from the generated bound. It is 1.84 to 2.31 V in the CI run of commit 9e4f4b5, every excess a kit-cell pin of the pump timing ringing past the rails, so the row is pending with one recorded attempt. func keeps its older bound on the array nodes.
      - yes, open
    * - L5
      - medium
@@ -182,13 +182,13 @@ The landed netlists were read block by block, and the short benches were run at 
      - medium
      - A step to less reverse bias is lifted only by the divider current, about 0.2 V/us, close to the planned trial waits.
      - The trial waits of the calibration logic are set from the measured step times.
-     - codestep steps the code 0 to 15, 15 to 0 and one LSB each way on the bias block with gw_ctrl (make powerup, outside CI). L7_FIGURES
+     - codestep steps the code 0 to 15, 15 to 0 and one LSB each way on the bias block with gw_ctrl (make powerup, outside CI). Its first runs at ss and ff lost their figures to a fault in its control script, now mended, so the step times are not recorded yet. The power-up bench gives the settle from a clamped well: 1.81 us at ss, and more than 2 us at ff, 105 C, 1.62 V.
      - yes
    * - L8
      - margin
      - Ripple at ss, code 0 was 28.2 mV against 30 mV.
      - Two more well capacitors (12.6 pF in all) and the new stroke timing.
-     - settle: ripple 13.5 to 17.4 mV at every corner and code run (schematic, commit 69fbda6).
+     - settle: ripple 13.5 to 18.4 mV at every corner and both codes in the CI run of commit 9e4f4b5.
      - yes
    * - L9
      - margin
@@ -200,7 +200,7 @@ The landed netlists were read block by block, and the short benches were run at 
      - margin
      - CI took 83 minutes before the drawn column, the model and the logic.
      - The macro decks start without an operating point, bypass quiet devices and read standby over 0.6 us; saoff steps at 50 ps; settle at a 0.5 ns step bound and ends 3.3 us after release.
-     - .ci/run prints its wall time and each run's CPU time. L10_FIGURE
+     - .ci/run prints its wall time and each run's CPU time. The CI run of commit 9e4f4b5 took 285 CPU-minutes and 76.5 minutes with four workers beside other simulations; five workers on an idle machine are estimated at 60 to 65 minutes, so CI time stays in the pending list.
      - yes
    * - L11
      - low
