@@ -14,6 +14,7 @@
 .save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
 .control
+set num_threads=1
 * start from the initial conditions
 * The whole macro's operating point takes about 11 CPU-minutes of gmin stepping, so it is skipped. Every node
 * without an initial condition starts at 0 V, as just after power-up, and settles within the idle cycles.

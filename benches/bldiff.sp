@@ -13,6 +13,7 @@
 .save v(xmacro.xarray.xcol0.bl) v(xmacro.xarray.xcol0.blb) v(xmacro.xarray.xcol15.bl) v(xmacro.xarray.xcol15.blb)
 
 .control
+set num_threads=1
 * start from the initial conditions
 * The whole macro's operating point takes about 11 CPU-minutes of gmin stepping, so it is skipped. Every node
 * without an initial condition starts at 0 V, as just after power-up, and settles within the idle cycles.

@@ -43,6 +43,7 @@ rcode_in3 code_in3_source code_in3 100
 .csparam t_stop_s={t_stop}
 
 .control
+set num_threads=1
 tran 1n $&t_stop_s
 let index = vector(length(time))
 let final = length(time) - 1

@@ -32,6 +32,7 @@ vword word 0 pulse(0 {vdd} 1n 0.1n 0.1n 8n 20n)
 rword word wl 200
 
 .control
+set num_threads=1
 save v(q) v(qb) v(wl) v(vdd)
 tran 10p 6n
 meas tran supply find v(vdd) at=0.1n

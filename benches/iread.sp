@@ -21,6 +21,7 @@ vword word 0 pulse(0 {vdd} 0.2n 0.1n 0.1n 10n 20n)
 rword word wl 200
 
 .control
+set num_threads=1
 save i(vbl) v(q) v(qb)
 
 * read at zero bias

@@ -156,6 +156,7 @@ xprobe probe_vdda probe_vdda low probe_q probe_qb probe_vdda vdd vss vpw gw_bitc
 + v(xarray.xcol8.qb15)={vdd} v(xarray.xcol9.qb15)=0 v(xarray.xcol10.qb15)={vdd} v(xarray.xcol11.qb15)=0 v(xarray.xcol12.qb15)={vdd} v(xarray.xcol13.qb15)=0 v(xarray.xcol14.qb15)={vdd} v(xarray.xcol15.qb15)=0
 
 .control
+set num_threads=1
 save i(vsupplya)
 save @m.xprobe.xpd0.msky130_fd_pr__nfet_01v8[id]
 save @m.xedge_probe_c0_r0_pd0.msky130_fd_pr__nfet_01v8[id]

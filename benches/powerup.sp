@@ -51,6 +51,7 @@ cwire_clk clk vss 5f ; wire load estimate
 .csparam t_stop_s={t_stop}
 
 .control
+set num_threads=1
 tran 1n $&t_stop_s
 let target = $&target_v
 

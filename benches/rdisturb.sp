@@ -24,6 +24,7 @@ vword word 0 pulse(0 {vdd} 0.2n 0.1n 0.1n 8n 20n)
 rword word wl 200
 
 .control
+set num_threads=1
 save v(q) v(qb) v(wl)
 tran 10p 10n
 

@@ -62,6 +62,7 @@ xload dout vss vss vdd vdd load_out sky130_fd_sc_hd__buf_1
 .ic v(xcol.qb8)=0 v(xcol.qb9)={vdd} v(xcol.qb10)=0 v(xcol.qb11)={vdd} v(xcol.qb12)=0 v(xcol.qb13)={vdd} v(xcol.qb14)=0 v(xcol.qb15)={vdd}
 
 .control
+set num_threads=1
 save v(dout) v(vdd) v(sae)
 
 * Every trial starts from a fresh operating point. The first two check that

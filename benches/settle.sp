@@ -123,6 +123,7 @@ xjunction_low vss vss vss vpw sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=51.25 pd=492
 .csparam target_v={target}
 
 .control
+set num_threads=1
 * a step bound of 0.5 ns, and a run that ends 3.3 us after the release
 tran 0.5n 3.35u
 

@@ -32,6 +32,7 @@ xclamp clamp_gate vpw vpw gw_clamp
 .save v(in) v(bit) v(bit_b) v(released) v(clamp_gate) v(vpw) v(vdd)
 
 .control
+set num_threads=1
 tran 10p 50n
 
 * find the input edges
