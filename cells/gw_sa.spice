@@ -10,6 +10,6 @@ xp0 sa sab vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.4 ad=0.174 pd=1.78 as=0.087
 xp1 sab sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.4 ad=0.174 pd=1.78 as=0.087 ps=0.89 ; as xp0
 
 * fire on sae
-xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 pd=4.58 as=0.58 ps=4.58 ; sae to dout in 0.28 ns at ss, -40 C, on a full read
+xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 pd=4.58 as=0.58 ps=4.58 ; L 0.3 because the tail leaks from the bitlines in hold, 8 pA against 13 pA at L 0.15 (ss, 105 C)
 
 .ends gw_sa
