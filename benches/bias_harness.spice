@@ -4,7 +4,7 @@
 * Only the clock divider, the clamp release and the code mux act here, as in a macro with no access.
 xctrl clk vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + code_in0 code_in1 code_in2 code_in3 vss vss vss vss vss bias_en rst_n
-+ pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 wl_en pre_b iso_b wen sae
++ pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 wl_en pre_b iso iso_b wen sae
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15
 + phase clamp_rel code0 code1 code2 code3 vdd vss gw_ctrl
 

@@ -12,7 +12,7 @@ rwell well vpw 10k
 
 * column, write driver off
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b iso_b wen din sae dout vdda vdd vss vpw gw_bitcol
++ pre_b iso iso_b wen din sae dout vdda vdd vss vpw gw_bitcol
 vlow low vss 0
 rword2 low wl2 200
 rword3 low wl3 200
@@ -40,11 +40,13 @@ rdin low din 200
 vpre pre_drive vss pwl(0 0 5.2n 0 5.3n {vdd} 15.9n {vdd} 16.0n 0 25.2n 0 25.3n {vdd} 35.9n {vdd} 36.0n 0)
 vword1 wl1_drive vss pwl(0 0 5.5n 0 5.6n {vdd} 15.3n {vdd} 15.4n 0)
 vword0 wl0_drive vss pwl(0 0 25.5n 0 25.6n {vdd} 35.3n {vdd} 35.4n 0)
+viso iso_drive vss pwl(0 {vdd} 15.45n {vdd} 15.55n 0 25.2n 0 25.3n {vdd} 35.45n {vdd} 35.55n 0)
 viso_b iso_b_drive vss pwl(0 0 15.45n 0 15.55n {vdd} 25.2n {vdd} 25.3n 0 35.45n 0 35.55n {vdd})
 vsae sae_drive vss pwl(0 0 15.6n 0 15.7n {vdd} 25.1n {vdd} 25.2n 0 35.6n 0 35.7n {vdd})
 rpre pre_drive pre_b 200
 rword1 wl1_drive wl1 200
 rword0 wl0_drive wl0 200
+riso iso_drive iso 200
 riso_b iso_b_drive iso_b 200
 rsae sae_drive sae 100
 

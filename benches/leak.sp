@@ -17,15 +17,16 @@ rwell well vpw 10k
 
 * hold the array
 xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b iso_b wen din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11
++ pre_b iso iso_b wen din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11
 + din12 din13 din14 din15 sae dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10
 + dout11 dout12 dout13 dout14 dout15 vdda vdd vss vpw gw_array
 
 * drive the controls through driver resistance
-* Keep iso_b low in hold so that the sense nodes are precharged with the bitlines.
-* With iso_b high, a latched sense node puts an isolation PMOS across vdd, and it
+* Keep iso high in hold so that the sense nodes are precharged with the bitlines.
+* With iso low, a latched sense node puts an isolation PMOS across vdd, and it
 * leaks about 10 nA a column into vdda at 105 C whatever the well bias.
 vlow low 0 0
+vhigh high 0 {vdd}
 rword0 low wl0 200
 rword1 low wl1 200
 rword2 low wl2 200
@@ -43,6 +44,7 @@ rword13 low wl13 200
 rword14 low wl14 200
 rword15 low wl15 200
 rpre low pre_b 200
+riso high iso 200
 riso_b low iso_b 200
 rwen low wen 200
 rsae low sae 200

@@ -13,8 +13,9 @@ rwell well vpw 10k
 
 * hold the column as the leak bench holds the array
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b iso_b wen din sae dout vdda vdd vss vpw gw_bitcol
++ pre_b iso iso_b wen din sae dout vdda vdd vss vpw gw_bitcol
 vlow low vss 0
+vhigh high vss {vdd}
 rword0 low wl0 200
 rword1 low wl1 200
 rword2 low wl2 200
@@ -32,6 +33,7 @@ rword13 low wl13 200
 rword14 low wl14 200
 rword15 low wl15 200
 rpre low pre_b 200
+riso high iso 200
 riso_b low iso_b 200
 rwen low wen 200
 rsae low sae 200

@@ -12,7 +12,7 @@ rwell well vpw 10k
 
 * column with its word lines, precharge and write driver off
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b iso_b wen din sae dout vdda vdd vss vpw gw_bitcol
++ pre_b iso iso_b wen din sae dout vdda vdd vss vpw gw_bitcol
 vlow low 0 0
 vhigh high 0 {vdd}
 rword0 low wl0 200
@@ -43,8 +43,10 @@ rbl bl_drive xcol.bl 1k
 rblb blb_drive xcol.blb 1k
 
 * isolate at 0.5 ns and fire at 0.9 ns
+viso iso_drive 0 pulse({vdd} 0 0.5n 100p 100p 10n 20n)
 viso_b iso_b_drive 0 pulse(0 {vdd} 0.5n 100p 100p 10n 20n)
 vsae sae_drive 0 pulse(0 {vdd} 0.9n 100p 100p 10n 20n)
+riso iso_drive iso 200
 riso_b iso_b_drive iso_b 200
 rsae sae_drive sae 100
 

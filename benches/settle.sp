@@ -55,7 +55,7 @@ cwire_phase phase vss 5f ; wire load estimate
 xbias clk phase code0 code1 code2 code3 clamp_rel vref vpw vdd vss gw_bias
 
 * one column in hold, precharge on
-xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b iso_b wen din sae dout vdda vdd vss vpw gw_bitcol
+xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b iso iso_b wen din sae dout vdda vdd vss vpw gw_bitcol
 rwl0 vss wl0 100
 rwl1 vss wl1 100
 rwl2 vss wl2 100
@@ -76,6 +76,7 @@ vpre_b pre_b_source vss 0
 rpre_b pre_b_source pre_b 100
 viso_b iso_b_source vss {vdd}
 riso_b iso_b_source iso_b 100
+riso vss iso 100
 rwen vss wen 100
 rdin vss din 100
 rsae vss sae 100

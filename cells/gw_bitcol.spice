@@ -1,5 +1,5 @@
 * Bit column, 16 cells with periphery
-.subckt gw_bitcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b iso_b wen din sae dout vdda vdd vss vpw
+.subckt gw_bitcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b iso iso_b wen din sae dout vdda vdd vss vpw
 
 * store 16 bits
 xcell0 bl blb wl0 q0 qb0 vdda vdd vss vpw gw_bitcell
@@ -24,7 +24,7 @@ xpre bl blb pre_b vdda vdd gw_pre
 xwdrv bl blb wen din vdd vss gw_wdrv
 
 * sense and hold the data
-xiso bl blb sa sab iso_b vdd gw_iso
+xiso bl blb sa sab iso iso_b vdd vss gw_iso
 xsa sa sab sae vdd vss gw_sa
 xdout sa sab sae dout vdd vss gw_dout
 

@@ -1,7 +1,7 @@
 * Control, timing and predecode
 .subckt gw_ctrl clk ce we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + code_in0 code_in1 code_in2 code_in3 cal_code0 cal_code1 cal_code2 cal_code3 cal_en bias_en rst_n
-+ pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 wl_en pre_b iso_b wen sae
++ pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 wl_en pre_b iso iso_b wen sae
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15
 + phase clamp_rel code0 code1 code2 code3 vdd vss
 
@@ -63,12 +63,13 @@ xwen_drv wen_b vss vss vdd vdd wen sky130_fd_sc_hd__inv_4 ; 32 write-enable gate
 * sae_off is an input, so isolation never opens before the sense amplifiers are reset.
 * Isolation stays open through idle cycles, so the sense nodes precharge with the bitlines and no latched node holds an isolation PMOS across vdd in hold.
 xidle ce_q vss vss vdd vdd idle sky130_fd_sc_hd__inv_1 ; two gate loads
-xiso_gate clk gclk sae_off idle sae_off vss vss vdd vdd iso_off sky130_fd_sc_hd__a32oi_2 ; drives the taper below
+xiso_gate clk gclk sae_off idle sae_off vss vss vdd vdd iso_off sky130_fd_sc_hd__a32oi_2 ; drives three inverters
+xiso_drv iso_off vss vss vdd vdd iso sky130_fd_sc_hd__inv_4 ; 32 transmission-gate NMOS and the wire
 xiso_pre iso_off vss vss vdd vdd iso_on sky130_fd_sc_hd__inv_2 ; taper stage
-xiso_b_drv iso_on vss vss vdd vdd iso_b sky130_fd_sc_hd__inv_8 ; 32 isolation PMOS and the wire, fast because sae waits for it
+xiso_b_drv iso_on vss vss vdd vdd iso_b sky130_fd_sc_hd__inv_8 ; 32 transmission-gate PMOS and the wire, fast because sae waits for it
 
 * fire the sense amplifiers on read cycles
-* sae waits for iso_b, so it never rises with isolation on.
+* iso_b is the later of the two isolation gates, so sae waits for it and never rises with isolation on.
 xread we_q ce_q vss vss vdd vdd read_b sky130_fd_sc_hd__nand2b_1 ; one gate load
 xsae_arm clk read_b vss vss vdd vdd sae_arm sky130_fd_sc_hd__nor2_1 ; one gate load
 xsae_nand sae_arm iso_b vss vss vdd vdd sae_b sky130_fd_sc_hd__nand2_4 ; drives the inverter below
@@ -104,6 +105,7 @@ xcode3 code_in3 cal_code3 cal_en vss vss vdd vdd code3 sky130_fd_sc_hd__mux2_1 ;
 
 * estimate the wire loads
 cwire_pre_b pre_b vss 10f ; wire load estimate, 16 column pitches plus the feed
+cwire_iso iso vss 10f ; wire load estimate, as cwire_pre_b
 cwire_iso_b iso_b vss 10f ; wire load estimate, as cwire_pre_b
 cwire_wen wen vss 10f ; wire load estimate, as cwire_pre_b
 cwire_sae sae vss 10f ; wire load estimate, as cwire_pre_b

@@ -9,7 +9,7 @@
 * control and timing
 xctrl clk ce we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + code_in0 code_in1 code_in2 code_in3 cal_code0 cal_code1 cal_code2 cal_code3 cal_en bias_en rst_n
-+ pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 wl_en pre_b iso_b wen sae
++ pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 wl_en pre_b iso iso_b wen sae
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15
 + phase clamp_rel code0 code1 code2 code3 vdd vss gw_ctrl
 
@@ -50,7 +50,7 @@ cwire_wl14 wl14 vss 8f
 cwire_wl15 wl15 vss 8f
 
 * array
-xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b iso_b wen
+xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b iso iso_b wen
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15 sae
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdda vdd vss vpw gw_array
 

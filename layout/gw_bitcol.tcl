@@ -19,7 +19,7 @@ set channel_clearance 0.45
 set row_gap 0.50
 
 set ports {wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-    pre_b iso_b wen din sae dout vdda vdd vss vpw}
+    pre_b iso iso_b wen din sae dout vdda vdd vss vpw}
 
 # geometry helpers
 # This must not be called snap: that would replace Magic's own snap command,
@@ -236,11 +236,13 @@ set periphery_rows {
         {tracks upper {sae vss sa sab}}}}
     {column_n {
         {ptap vss}
+        {fet ison0 nfet 0.84 0.15 iso sa bl}
         {fet en0 nfet 0.5 0.15 wen bl mid0}
         {fet data0 nfet 1.0 0.15 din_b mid0 vss}
         {fet invn nfet 0.42 0.15 din vss din_b}
         {fet data1 nfet 1.0 0.15 din vss mid1}
         {fet en1 nfet 0.5 0.15 wen mid1 blb}
+        {fet ison1 nfet 0.84 0.15 iso blb sab}
         {ptap vss}}}
     {column_p {
         {ntap vdd}
@@ -321,7 +323,7 @@ proc spine_clear {x} {
 }
 
 # The supplies and the controls that reach both sides of the column run on the left.
-set left_nets {vdd vss vdda vpw iso_b pre_b wen din}
+set left_nets {vdd vss vdda vpw iso iso_b pre_b wen din}
 set spines {}
 dict for {name stubs} $plan {
     foreach stub $stubs {

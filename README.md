@@ -11,7 +11,7 @@ Every block is hand-written SPICE on the SKY130 kit and simulated in ngspice. Th
  | gw_ctrl: input registers,    |     | gw_bias                                   |
  | clock gate, predecode,       |     |  gw_divider (res_high_po, 4-bit) -> tap   |
  | phase timing (pre_b, wl_en,  |     |  gw_cmp (clocked, tap vs vss) -> pump_en  |
- | iso_b, sae, wen), clk/2      |     |  gw_pump (cross-coupled, 2 x MIM) -> vpw  |
+ | iso, sae, wen), clk/2        |     |  gw_pump (cross-coupled, 2 x MIM) -> vpw  |
  +--+------------------+--------+     |  gw_clamp + gw_lvlshift (vpw to vss)      |
     | 16 x gw_rowdrv   | column ctrl  +----+-----------------^--------------------+
     v                  v                   | vpw              | code[3:0], clamp_rel
