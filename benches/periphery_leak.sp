@@ -49,6 +49,7 @@ cdout dout vss 12f
 .control
 set num_threads=1
 save i(vsupplya) v(xcol.xsa.tail)
+save @m.xcol.xiso.xn0.msky130_fd_pr__nfet_01v8[ibd] @m.xcol.xiso.xn0.msky130_fd_pr__nfet_01v8[ibs] @m.xcol.xiso.xn1.msky130_fd_pr__nfet_01v8[ibd] @m.xcol.xiso.xn1.msky130_fd_pr__nfet_01v8[ibs]
 save @m.xcol.xsa.xn0.msky130_fd_pr__nfet_01v8[id]
 save @m.xcol.xsa.xn0.msky130_fd_pr__nfet_01v8[ibd]
 save @m.xcol.xsa.xn1.msky130_fd_pr__nfet_01v8[id]
@@ -60,7 +61,7 @@ save @m.xcol.xwdrv.xen0.msky130_fd_pr__nfet_01v8[ibd]
 save @m.xcol.xwdrv.xen1.msky130_fd_pr__nfet_01v8[id]
 save @m.xcol.xwdrv.xen1.msky130_fd_pr__nfet_01v8[ibd]
 
-* Split the bitline current into the sense drains, the sense pair into the tail, the tail
+* Split the bitline current into the isolation and sense drains, the sense pair into the tail, the tail
 * channel, and the write-enable drains and channels. Device currents need the schematic
 * column (--schematic), because extraction renumbers the devices.
 
@@ -72,8 +73,10 @@ let sense_tail = @m.xcol.xsa.xn0.msky130_fd_pr__nfet_01v8[id] + @m.xcol.xsa.xn1.
 let tail_channel = @m.xcol.xsa.xtail.msky130_fd_pr__nfet_01v8[id]
 let write_drain = -@m.xcol.xwdrv.xen0.msky130_fd_pr__nfet_01v8[ibd] - @m.xcol.xwdrv.xen1.msky130_fd_pr__nfet_01v8[ibd]
 let write_channel = @m.xcol.xwdrv.xen0.msky130_fd_pr__nfet_01v8[id] + @m.xcol.xwdrv.xen1.msky130_fd_pr__nfet_01v8[id]
+let isolation_drain = -@m.xcol.xiso.xn0.msky130_fd_pr__nfet_01v8[ibd] - @m.xcol.xiso.xn0.msky130_fd_pr__nfet_01v8[ibs] - @m.xcol.xiso.xn1.msky130_fd_pr__nfet_01v8[ibd] - @m.xcol.xiso.xn1.msky130_fd_pr__nfet_01v8[ibs]
 let column = -i(vsupplya)
 meas tran column_zero avg column from=3n to=6n
+meas tran isolation_drain_zero avg isolation_drain from=3n to=6n
 meas tran sense_drain_zero avg sense_drain from=3n to=6n
 meas tran sense_tail_zero avg sense_tail from=3n to=6n
 meas tran tail_channel_zero avg tail_channel from=3n to=6n
@@ -89,8 +92,10 @@ let sense_tail = @m.xcol.xsa.xn0.msky130_fd_pr__nfet_01v8[id] + @m.xcol.xsa.xn1.
 let tail_channel = @m.xcol.xsa.xtail.msky130_fd_pr__nfet_01v8[id]
 let write_drain = -@m.xcol.xwdrv.xen0.msky130_fd_pr__nfet_01v8[ibd] - @m.xcol.xwdrv.xen1.msky130_fd_pr__nfet_01v8[ibd]
 let write_channel = @m.xcol.xwdrv.xen0.msky130_fd_pr__nfet_01v8[id] + @m.xcol.xwdrv.xen1.msky130_fd_pr__nfet_01v8[id]
+let isolation_drain = -@m.xcol.xiso.xn0.msky130_fd_pr__nfet_01v8[ibd] - @m.xcol.xiso.xn0.msky130_fd_pr__nfet_01v8[ibs] - @m.xcol.xiso.xn1.msky130_fd_pr__nfet_01v8[ibd] - @m.xcol.xiso.xn1.msky130_fd_pr__nfet_01v8[ibs]
 let column = -i(vsupplya)
 meas tran column_reverse avg column from=3n to=6n
+meas tran isolation_drain_reverse avg isolation_drain from=3n to=6n
 meas tran sense_drain_reverse avg sense_drain from=3n to=6n
 meas tran sense_tail_reverse avg sense_tail from=3n to=6n
 meas tran tail_channel_reverse avg tail_channel from=3n to=6n
@@ -101,6 +106,8 @@ meas tran tail_reverse_v avg v(xcol.xsa.tail) from=3n to=6n
 * report the parts in pA
 let column_zero_pa = tran1.column_zero * 1e12
 echo "column_zero_pa = $&column_zero_pa"
+let isolation_drain_zero_pa = tran1.isolation_drain_zero * 1e12
+echo "isolation_drain_zero_pa = $&isolation_drain_zero_pa"
 let sense_drain_zero_pa = tran1.sense_drain_zero * 1e12
 echo "sense_drain_zero_pa = $&sense_drain_zero_pa"
 let sense_tail_zero_pa = tran1.sense_tail_zero * 1e12
@@ -113,6 +120,8 @@ let write_channel_zero_pa = tran1.write_channel_zero * 1e12
 echo "write_channel_zero_pa = $&write_channel_zero_pa"
 let column_reverse_pa = column_reverse * 1e12
 echo "column_reverse_pa = $&column_reverse_pa"
+let isolation_drain_reverse_pa = isolation_drain_reverse * 1e12
+echo "isolation_drain_reverse_pa = $&isolation_drain_reverse_pa"
 let sense_drain_reverse_pa = sense_drain_reverse * 1e12
 echo "sense_drain_reverse_pa = $&sense_drain_reverse_pa"
 let sense_tail_reverse_pa = sense_tail_reverse * 1e12

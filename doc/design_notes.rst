@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the macro: what failed, the cause, and the fix. Every figure here comes from ngspice runs of the schematics.
+Each entry is a design failure met while building the macro: what failed, the cause, and the fix. Figures come from ngspice runs of the schematics unless a note names the extracted column.
 
 Sense-amplifier decision read too early
     saoff at ss, -40 C gave a false offset of +6.2 mV at nominal matching. Within a few millivolts of balance the latch sits near 0.7 V for more than 1 ns, and the bench read dout 1.2 ns after sae. The bench now reads the decision 3 ns after sae, and the nominal offset is 0.2 mV. A real read sees far more than 120 mV, so only metastable inputs are affected.
@@ -145,6 +145,83 @@ Trip decision on floating lines
 Power-up clock at half amplitude
     The first power-up bench added two clock pulse trains through equal resistors into one node, so the clock swung only half the supply and the clamp was never released. The two trains are now voltage sources in series.
 
+Bitline periphery leaked in hold
+    At ss, 105 C with the lower dose (edge_dvt 0.1) the hold ratio was 0.557 on the schematic and 0.556 on the extracted column (commit b5c6e37). Of the 2.81 nA of I(vdda) at -0.6 V, 0.78 nA was periphery on the precharged bitlines and 1.82 nA was cell junction, and neither follows the well. A column held alone on the schematic put 48.5 pA a column in the periphery, all of it n+ diffusion and channel in the substrate, fed from vdda through the bitlines and the open isolation gates:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Part, one column (pA)
+         - Commit b5c6e37
+         - Commit d14790b
+       * - Sense pair drains on sa and sab
+         - 8.0
+         - 8.0
+       * - Sense pair current into the tail (tail channel)
+         - 21.2 (13.5)
+         - 15.7 (8.0)
+       * - Isolation NMOS junctions
+         - 10.0
+         - 10.0
+       * - Write-enable drains and channels
+         - 9.3
+         - 5.1
+       * - Periphery
+         - 48.5
+         - 38.8
+
+    The figures are from the periphery_leak bench (``signoff sim signoff/grudge_well.toml periphery_leak --corner ss --at temp=105 --at edge_dvt=0.1 --schematic``), those before the change from a first version of the same deck. The bench needs ``--schematic``, because extraction renumbers the devices.
+
+    The write-enable devices are now W 0.5, half the data devices, and the sense tail is L 0.3. A stack of two tail devices at L 0.15 left 5.5 pA in the tail, because its middle diffusion leaks 2.8 pA, so it was not kept. The drawn column keeps its size (5,004 um2) and passes DRC and LVS.
+
+    Isolation by PMOS pass gates alone was tried first (commit 2d3e0c8) and taken out again (commit d14790b). It removed the isolation junctions and gave 0.527 on the schematic and 0.537 on the extracted column, but it cannot restore a sense node that the previous read left low. When isolation opens, that node shares charge with the precharged bitline, and once the bitline is below the PMOS threshold nothing pulls the node further. In colread at ss, -40 C, sab stayed at 0.34 V with blb at 0.93 V on the read of a 0, so the read came out wrong, and access at ss gave no figure. The NMOS of the transmission gate is what completes that restore.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - leak at ss, 105 C
+         - Commit b5c6e37
+         - Commit d14790b
+       * - edge_dvt 0.1, schematic column
+         - 0.557 (periphery 0.78 nA)
+         - 0.543 (periphery 0.62 nA)
+       * - edge_dvt 0.1, extracted column
+         - 0.556 (periphery 0.77 nA)
+         - 0.552 (periphery 0.72 nA)
+
+    Each figure is from ``signoff sim signoff/grudge_well.toml leak --corner ss --at temp=105 --at edge_dvt=0.1``, with ``--schematic`` for the schematic rows. The extracted periphery stays above the schematic's because each generator device in the drawn sense row has diffusions of its own.
+
+    The rows that the change could move were run on commit d14790b, on the extracted column, with ``signoff sim signoff/grudge_well.toml BENCH`` unless the table names another configuration. At the higher dose the hold ratio at ss, 105 C is 0.222. The bit cell did not change, so iread was not run.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Run
+         - Figure
+         - Before (CI run of commit 9e4f4b5 unless named)
+       * - access ``--corner ss``
+         - 12.23 ns, clock fall to dout 2.18 ns
+         - 12.22 ns, 2.17 ns
+       * - bldiff ``--corner ss --at temp=105``
+         - 1648 mV
+         - 1648 mV
+       * - saoff ``--corner ff --samples 30``
+         - sigma 10.24 mV (-24.3 to +17.6 mV)
+         - 10.47 mV
+       * - colread on signoff/gw_bitcol.toml, ``--corner ss --at temp=-40,105``
+         - 1641 and 1648 mV, sae to dout 487 and 469 ps
+         - 1648 mV at 105 C
+       * - cwrite on benches/crossings.toml, ``--samples 5`` (fs, both well levels)
+         - 0.059 to 0.078 ns
+         - 0.048 to 0.070 ns (30 seeds, commit fd35c1a)
+       * - func ``--corner tt``
+         - 512 bits
+         - 512 bits
+
+    cwrite and func ran on commit 2d3e0c8, whose write driver and sense tail are those of commit d14790b but whose isolation was PMOS alone. func was not repeated with the transmission gate restored.
+
+    The lower dose still misses a third, and the periphery alone cannot close it. With no periphery current at all the cells give 2.03 nA over 4.27 nA, a ratio of 0.476, because the cell junctions hold 1.82 nA (7.1 pA a cell) at both well levels. A third needs that junction current halved as well, which shared storage and bitline diffusions in the drawn cell would give. The sense drains and tail (about 24 pA a column) could move from vdda to vdd with a precharge of the sense nodes and the tail from vdd while sae is low, which would also let PMOS-only isolation restore its nodes. Neither was tried.
+
 Crossings
 ---------
 
@@ -186,7 +263,7 @@ Other runs outside CI, on the same commit unless named:
    * - leak at ss and fs, -40 C (``make crossings``)
      - ratio 0.659 and 0.671, at the simulator's floor: gmin across every junction carries most of the 6 pA of I(vdda), so cold hold-leakage figures are simulator-limited
    * - leak at ss, 105 C, edge_dvt 0.1 (lower dose)
-     - ratio 0.556 on the extracted column (commit 60415b5): junction 1.82 nA and periphery 0.77 nA of I(vdda) do not follow the well
+     - ratio 0.552 on the extracted column (commit d14790b), 0.556 before the periphery was cut (commit 60415b5): junction 1.82 nA and periphery 0.72 nA of I(vdda) do not follow the well
    * - rdisturb at sf, 1.98 V, 105 C, 30 seeds at each well level (``make cellmargin``)
      - no cell flipped; read bump 228 mV mean, 11 mV sigma, 254 mV worst, at both well levels (commit fd35c1a, with the first junction estimates)
    * - cwrite at fs, 1.62 V, -40 C, 30 seeds at each well level (``make cellmargin``)

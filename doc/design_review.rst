@@ -193,9 +193,9 @@ The landed netlists were read block by block, and the short benches were run at 
    * - L9
      - margin
      - With the lower dose the hold ratio at ss, 105 C is 0.42, because junction and periphery leakage on the precharged bitlines do not follow the well. The row is judged at the higher dose.
-     - None yet. The periphery part is mostly n+ junctions of the isolation, write driver and sense devices in the substrate, which no well bias reaches.
-     - leak at ss, 105 C with edge_dvt 0.1 (outside CI): ratio 0.423 on the schematic column with the first junction estimates, and 0.556 on the extracted column, whose junctions (1.82 nA) and bitline periphery (0.77 nA) do not follow the well.
-     - yes
+     - The write-enable devices are W 0.5 and the sense tail is L 0.3, which cut the bitline periphery from 0.77 to 0.72 nA on the extracted column. PMOS-only isolation cut it to 0.56 nA but left a sense node low after a read at ss, -40 C, and was taken out. The cell junctions (1.82 nA) keep the ratio at 0.476 or above even with no periphery, so a third at the lower dose also needs shared cell diffusions, which were not tried.
+     - leak at ss, 105 C with edge_dvt 0.1 (outside CI): 0.552 on the extracted column and 0.543 on the schematic, against 0.556 and 0.557 before. periphery_leak splits one schematic column's periphery current.
+     - yes, open
    * - L10
      - margin
      - CI took 83 minutes before the drawn column, the model and the logic.
