@@ -224,9 +224,9 @@ set periphery_rows {
         {fet dummy0 nfet 0.75 0.4 vss vss vss}
         {fet pair0a nfet 0.75 0.4 sab tail sa}
         {fet pair1a nfet 0.75 0.4 sa tail sab}
-        {fet tail0 nfet 1.0 0.15 sae tail vss}
+        {fet tail0 nfet 1.0 0.3 sae tail vss}
         {spine sae}
-        {fet tail1 nfet 1.0 0.15 sae vss tail}
+        {fet tail1 nfet 1.0 0.3 sae vss tail}
         {fet pair0b nfet 0.75 0.4 sab sa tail}
         {fet pair1b nfet 0.75 0.4 sa sab tail}
         {fet dummy1 nfet 0.75 0.4 vss vss vss}
@@ -237,11 +237,11 @@ set periphery_rows {
     {column_n {
         {ptap vss}
         {fet ison0 nfet 0.84 0.15 iso sa bl}
-        {fet en0 nfet 1.0 0.15 wen bl mid0}
+        {fet en0 nfet 0.5 0.15 wen bl mid0}
         {fet data0 nfet 1.0 0.15 din_b mid0 vss}
         {fet invn nfet 0.42 0.15 din vss din_b}
         {fet data1 nfet 1.0 0.15 din vss mid1}
-        {fet en1 nfet 1.0 0.15 wen mid1 blb}
+        {fet en1 nfet 0.5 0.15 wen mid1 blb}
         {fet ison1 nfet 0.84 0.15 iso blb sab}
         {ptap vss}}}
     {column_p {
