@@ -115,6 +115,9 @@ cwell_array vpw vdd 0.24p ; 960 um2 and 123 um of edge, 15/16 of the array
 xjunction_high vdda vss vdda vpw sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=36.6 pd=391 as=36.6 ps=391 ; high storage node and both bitline contacts a cell, 0.305 um2, as an off cell device
 xjunction_low vss vss vss vpw sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=51.25 pd=492 as=51.25 ps=492 ; low storage node and the pull-down sources a cell, 0.427 um2, as an off cell device
 
+* sparse solver
+.option klu
+
 * save only what is measured
 * The device bound include saves every net it reads.
 .save v(vpw) v(clamp_rel)
