@@ -303,3 +303,32 @@ Power-up, clamp and clock stop
      - not within 2.1 us
 
 At ff, 105 C, 1.62 V the pump's smaller strokes at the low supply against the hot well load leave the well 55 mV short of the code 15 target 2 us after the clock starts. The settle row is judged at ff with 1.98 V, where the well settles in 1.44 us, so this crossing is listed in signoff/pending.
+
+The code-step bench (``benches/codestep.sp``, also under ``make powerup``) starts the clock at code 0, then steps to code 15, back to 0, to 1 and back to 0. Each figure is the time from the code change to the last exit from the 25 mV band around the new target. The calibration waits are taken from the slowest of them. Figures from ``signoff sim signoff/grudge_well.toml codestep --corner ss`` and ``--corner ff --at vdd=1.62`` on commit b5c6e37, schematic, with the pump before its cross-coupled power stage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - ss, -40 C, 1.62 V
+     - ff, 105 C, 1.62 V
+   * - Code 0 to 15 (us)
+     - 1.70
+     - 2.04
+   * - Code 15 to 0 (us)
+     - 2.99
+     - 1.95
+   * - Code 0 to 1 (ns)
+     - 47
+     - 22
+   * - Code 1 to 0 (ns)
+     - 14
+     - 5
+   * - Well past the target, 0 to 15 and 15 to 0 (mV)
+     - 6.6 below, 9.5 above
+     - 0.3 below, 8.9 above
+   * - Well above vss before the clock (mV)
+     - 49.5
+     - 44.6
+
+A step toward 0 V is slow when cold, because only the divider current and the array's leakage lift the well once the comparator stops the pump. A one-code step takes tens of nanoseconds because the band is wider than most of the step.
