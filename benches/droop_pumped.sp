@@ -34,11 +34,9 @@ rclamp_rel clamp_rel_source clamp_rel 100
 * well bias, started at its target
 xbias clk phase code0 code1 code2 code3 clamp_rel vref vpw0 vdd vss gw_bias
 .ic v(vpw0)={-0.1-code*0.5/15}
-.ic v(xbias.xpump.drive)=0
-.ic v(xbias.xpump.boost_a)=0
-.ic v(xbias.xpump.boost_b)={-vdd}
-.ic v(xbias.xpump.fly_a)=0
-.ic v(xbias.xpump.fly_b)=0
+.include pump_idle.spice
+xpump_idle xbias.xpump.drive xbias.xpump.boost_a xbias.xpump.boost_b xbias.xpump.out_gate_a xbias.xpump.out_gate_b
++ xbias.xpump.fly_a xbias.xpump.fly_b gw_pump_idle well={-0.1-code*0.5/15}
 
 * well load of the array
 * The junctions are capacitors and off cell devices of the array's areas, as in the settle bench, because the kit's well diodes add numerical current.

@@ -8,12 +8,11 @@
 .ic v(xmacro.xctrl.xclamp_reg.a_1283_21#)=0 v(xmacro.xctrl.xclamp_reg.a_1108_47#)=1.6
 .ic v(xmacro.xctrl.xclamp_reg.a_543_47#)=0 v(xmacro.xctrl.xclamp_reg.a_761_289#)=1.6
 
-* Pump nodes that hang on capacitors alone start where the pump's own idle cycle leaves them: with drive low, side a at vss and side b a supply below.
-.ic v(xmacro.xbias.xpump.drive)=0
-.ic v(xmacro.xbias.xpump.boost_a)=0
-.ic v(xmacro.xbias.xpump.boost_b)={-vdd}
-.ic v(xmacro.xbias.xpump.fly_a)=0
-.ic v(xmacro.xbias.xpump.fly_b)=0
+* The pump starts idle on the well's starting level.
+.include pump_idle.spice
+xpump_idle xmacro.xbias.xpump.drive xmacro.xbias.xpump.boost_a xmacro.xbias.xpump.boost_b
++ xmacro.xbias.xpump.out_gate_a xmacro.xbias.xpump.out_gate_b xmacro.xbias.xpump.fly_a xmacro.xbias.xpump.fly_b
++ gw_pump_idle well=-0.6
 
 * Supplies, reference and bitlines start at their levels.
 * The decks start without an operating point, and a supply stepping up from 0 V at the first point would couple

@@ -98,14 +98,10 @@ cload_dout dout vss 10f
 .ic v(xcol.q14)={vdd} v(xcol.qb14)=0
 .ic v(xcol.q15)=0 v(xcol.qb15)={vdd}
 
-* start the pump idle with its floating nodes where its own cycles leave them
-* An operating point leaves these capacitor-only nodes wherever the junction leakage puts them, up to vdd.
-* With drive low, side a waits with its output switch on and its boost node at vss, and side b with its vss switch on and its boost node a supply below.
-.ic v(xbias.xpump.drive)=0
-.ic v(xbias.xpump.boost_a)=0
-.ic v(xbias.xpump.boost_b)={-vdd}
-.ic v(xbias.xpump.fly_a)=0
-.ic v(xbias.xpump.fly_b)=0
+* start the pump idle, as after a clamped start
+.include pump_idle.spice
+xpump_idle xbias.xpump.drive xbias.xpump.boost_a xbias.xpump.boost_b xbias.xpump.out_gate_a xbias.xpump.out_gate_b
++ xbias.xpump.fly_a xbias.xpump.fly_b gw_pump_idle well=0
 
 * well junctions of the other 15 columns, 240 cells of 2.5 by 1.6 um
 * The n+ junctions are off cell devices, because the kit's n+ diode with its milliohm series resistance gives microamps of numerical noise at these areas.
