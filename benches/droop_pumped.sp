@@ -35,7 +35,9 @@ rclamp_rel clamp_rel_source clamp_rel 100
 xbias clk phase code0 code1 code2 code3 clamp_rel vref vpw0 vdd vss gw_bias
 .ic v(vpw0)={-0.1-code*0.5/15}
 .include pump_idle.spice
-xpump_idle xbias.xpump.drive xbias.xpump.boost_a xbias.xpump.boost_b xbias.xpump.out_gate_a xbias.xpump.out_gate_b
+xpump_idle xbias.xpump.drive xbias.xpump.drive_b
++ xbias.xpump.xstate.a_1591_413# xbias.xpump.xstate.a_791_264# xbias.xpump.xstate.a_986_413# xbias.xpump.xstate.a_1150_159#
++ xbias.xpump.boost_a xbias.xpump.boost_b xbias.xpump.out_gate_a xbias.xpump.out_gate_b
 + xbias.xpump.fly_a xbias.xpump.fly_b gw_pump_idle well={-0.1-code*0.5/15}
 
 * well load of the array

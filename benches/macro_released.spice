@@ -10,7 +10,9 @@
 
 * The pump starts idle on the well's starting level.
 .include pump_idle.spice
-xpump_idle xmacro.xbias.xpump.drive xmacro.xbias.xpump.boost_a xmacro.xbias.xpump.boost_b
+xpump_idle xmacro.xbias.xpump.drive xmacro.xbias.xpump.drive_b
++ xmacro.xbias.xpump.xstate.a_1591_413# xmacro.xbias.xpump.xstate.a_791_264# xmacro.xbias.xpump.xstate.a_986_413# xmacro.xbias.xpump.xstate.a_1150_159#
++ xmacro.xbias.xpump.boost_a xmacro.xbias.xpump.boost_b
 + xmacro.xbias.xpump.out_gate_a xmacro.xbias.xpump.out_gate_b xmacro.xbias.xpump.fly_a xmacro.xbias.xpump.fly_b
 + gw_pump_idle well=-0.6
 

@@ -2,8 +2,19 @@
 * The boost, lift and flying nodes hang on capacitors alone, so an operating point would leave them wherever junction leakage puts them, up to vdd.
 * Each bench starts them as the pump's own cycle leaves them with drive low: side a precharged with its vss switch on, side b delivering with its output switch on.
 * Connect the ports to the pump's nodes by their hierarchical names, and give the well level that the bench starts from.
-.subckt gw_pump_idle drive boost_a boost_b out_gate_a out_gate_b fly_a fly_b well=0
+.subckt gw_pump_idle drive drive_b slave slave_b master master_b boost_a boost_b out_gate_a out_gate_b fly_a fly_b well=0
+
+* hold the state flop at drive low, master and slave alike
+* The slave and master ports are the kit edfxbp_1's inner nodes a_1591_413#, a_791_264#, a_986_413# and a_1150_159#.
+* Forcing drive alone left the flop's own state at drive high, so the first point stepped drive up against the rest.
 .ic v(drive)=0
+.ic v(drive_b)={vdd}
+.ic v(slave)={vdd}
+.ic v(slave_b)=0
+.ic v(master)={vdd}
+.ic v(master_b)=0
+
+* start each side in its own phase
 .ic v(boost_a)={-vdd}
 .ic v(boost_b)=0
 .ic v(out_gate_a)={well}

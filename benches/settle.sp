@@ -5,6 +5,10 @@
 .param target={-0.1-code*0.0333}
 .param enable=15n
 
+* integrate with Gear
+* With the trapezoidal rule the kit-cell pins rang at successive time points (+0.11, -0.05, +0.03 V after a flop edge), which the device bound read as overshoot.
+.option method=gear
+
 * supplies and reference
 vvss vss 0 0
 vvdd vdd vss {vdd}
@@ -100,7 +104,9 @@ cload_dout dout vss 10f
 
 * start the pump idle, as after a clamped start
 .include pump_idle.spice
-xpump_idle xbias.xpump.drive xbias.xpump.boost_a xbias.xpump.boost_b xbias.xpump.out_gate_a xbias.xpump.out_gate_b
+xpump_idle xbias.xpump.drive xbias.xpump.drive_b
++ xbias.xpump.xstate.a_1591_413# xbias.xpump.xstate.a_791_264# xbias.xpump.xstate.a_986_413# xbias.xpump.xstate.a_1150_159#
++ xbias.xpump.boost_a xbias.xpump.boost_b xbias.xpump.out_gate_a xbias.xpump.out_gate_b
 + xbias.xpump.fly_a xbias.xpump.fly_b gw_pump_idle well=0
 
 * well junctions of the other 15 columns, 240 cells of 2.5 by 1.6 um

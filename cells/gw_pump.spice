@@ -14,8 +14,8 @@ xdelay8 phase_d7 vss vss vdd vdd phase_d sky130_fd_sc_hd__dlymetal6s2s_1
 xedge phase phase_d vss vss vdd vdd stroke_clk sky130_fd_sc_hd__xnor2_1
 
 * toggle the plates only while en is high
-xnext drive en vss vss vdd vdd drive_next sky130_fd_sc_hd__xor2_1
-xstate stroke_clk drive_next vss vss vdd vdd drive drive_b sky130_fd_sc_hd__dfxbp_1
+* The enable flop takes its own Q_N, so no gate outside it drives the data pin. An xor2_1 there was kicked 0.29 V below vss by the flop's clock edge at ss.
+xstate stroke_clk drive_b en vss vss vdd vdd drive drive_b sky130_fd_sc_hd__edfxbp_1
 
 * split each stroke into two phases that never overlap
 * Each phase starts only once the other side's output-gate kick has fallen, so an output switch is off before the vss switch of its side closes.
@@ -82,9 +82,8 @@ cwire_out_gate_b out_gate_b vss 2f ; wire load estimate, as cwire_out_gate_a
 * estimate the logic wire loads
 * Bare kit-cell outputs overshoot the rails by up to 0.2 V from their own input coupling, which no routed net shows.
 cwire_stroke_clk stroke_clk vss 2f ; wire load estimate, local route
-cwire_drive_next drive_next vss 2f ; wire load estimate, local route
-cwire_drive drive vss 2f ; wire load estimate, local route to two gates
-cwire_drive_b drive_b vss 2f ; wire load estimate, local route to one gate
+cwire_drive drive vss 2f ; wire load estimate, local route to one gate
+cwire_drive_b drive_b vss 2f ; wire load estimate, local route to one gate and the flop's own data pin
 cwire_phase_d1 phase_d1 vss 2f ; wire load estimate, local route
 cwire_phase_d2 phase_d2 vss 2f ; wire load estimate, local route
 cwire_phase_d3 phase_d3 vss 2f ; wire load estimate, local route
