@@ -145,6 +145,18 @@ Trip decision on floating lines
 Power-up clock at half amplitude
     The first power-up bench added two clock pulse trains through equal resistors into one node, so the clock swung only half the supply and the clamp was never released. The two trains are now voltage sources in series.
 
+Flying node kicked by its own switches
+    The first pump with both switch gates on cross-coupled boost pairs lifted each flying node 0.39 V above vss as its vss switch opened, and pulled it 0.37 V below vpw as its output switch opened (pump-alone deck, ff, code 15, well held at -0.6 V). Between the two phases a flying node floats with about 20 fF to ground, because its plate floats too, and the opening switch's channel charge and the rising gate edges land on it. Each flying node now carries 32 fF of MIM to vss and the vss switches are W 6 instead of W 10, which holds the kicks to 0.15 V. The capacitor swings only between vss and vpw, so it costs about 15% of the stroke at code 15 (6.2 to 5.2 uA into a held -0.6 V well at ff) and little at code 0.
+
+Data pin of the pump flop kicked its driver below vss
+    With the boost-pair stage in place, the largest junction forward bias at ss, code 15 was 0.29 V on the xor2_1 output that fed the state flop's data pin (settle, commit d080b37). The flop's clock edge couples back through its data input onto the weak xor2_1 output. The state flop is now an edfxbp_1 whose enable pin takes pump_en and whose data pin takes its own Q_N, so no separate gate drives the data pin.
+
+Pump flop started against its forced output
+    The pump's idle initial conditions forced drive low but left the state flop's master and slave free. In the settle deck the operating point settled the flop at drive high with drive held low, so the first time point stepped drive up and the pump took a stroke that the comparator never asked for. The idle include now forces the flop's master and slave nodes too.
+
+Trapezoidal ringing read as overshoot
+    In a 0.4 us cut of the settle deck at ff, code 0, drive read -0.168, +0.107, -0.050 and +0.031 V at successive time points after a flop edge, and pump_en and the phase nets rang the same way. A sign that alternates at every point is numerical, because these nodes carry only resistance and capacitance. With ``.option method=gear`` the same cut gave v18_max 2.071 V instead of 2.205 V, the ringing was gone, and the run took 114 CPU-seconds against 139. The settle bench now integrates with Gear.
+
 Crossings
 ---------
 
