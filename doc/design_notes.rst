@@ -146,7 +146,7 @@ Power-up clock at half amplitude
     The first power-up bench added two clock pulse trains through equal resistors into one node, so the clock swung only half the supply and the clamp was never released. The two trains are now voltage sources in series.
 
 Flying node kicked by its own switches
-    The first pump with both switch gates on cross-coupled boost pairs lifted each flying node 0.39 V above vss as its vss switch opened, and pulled it 0.37 V below vpw as its output switch opened (pump-alone deck, ff, code 15, well held at -0.6 V). Between the two phases a flying node floats with about 20 fF to ground, because its plate floats too, and the opening switch's channel charge and the rising gate edges land on it. Each flying node now carries 32 fF of MIM to vss and the vss switches are W 6 instead of W 10, which holds the kicks to 0.15 V. The capacitor swings only between vss and vpw, so it costs about 15% of the stroke at code 15 (6.2 to 5.2 uA into a held -0.6 V well at ff) and little at code 0.
+    The first pump with both switch gates on cross-coupled boost pairs lifted each flying node 0.39 V above vss as its vss switch opened, and pulled it 0.37 V below vpw as its output switch opened (a plain ngspice deck of gw_pump alone, not kept in the project, at ff with the well held at -0.6 V through 1 kohm, 170 ns). Between the two phases a flying node floats with about 20 fF to ground, because its plate floats too, and the opening switch's channel charge and the rising gate edges land on it. Each flying node now carries 32 fF of MIM to vss and the vss switches are W 6 instead of W 10, which holds the kicks to 0.15 V. The capacitor swings only between vss and vpw, so it costs about 15% of the stroke at code 15 (6.2 to 5.2 uA into the held -0.6 V well in the same deck) and little at code 0.
 
 Data pin of the pump flop kicked its driver below vss
     With the boost-pair stage in place, the largest junction forward bias at ss, code 15 was 0.29 V on the xor2_1 output that fed the state flop's data pin (settle, commit d080b37). The flop's clock edge couples back through its data input onto the weak xor2_1 output. The state flop is now an edfxbp_1 whose enable pin takes pump_en and whose data pin takes its own Q_N, so no separate gate drives the data pin.

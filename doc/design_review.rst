@@ -20,7 +20,7 @@ Findings
      - high
      - Level shifters, divider switches and the clamp swing between vdd and the well. At ff 1.98 V and code 15 a 1.8 V NMOS there would see 2.58 V from gate to source, and the pump's flying nodes reach 2 vdd minus the well voltage.
      - Every device spanning the vdd and well domains, and every pump switch, is nfet_g5v0d10v5 or pfet_g5v0d10v5.
-     - settle bounds every 1.8 V device by its own terminal pairs (see L4). func still bounds only the array nodes it watches. The settle bound is above 1.98 V at most corners, so the finding stays open in the pending list.
+     - settle bounds every 1.8 V device by its own terminal pairs (see L4). func still bounds only the array nodes it watches. The settle bound is met at tt, ss and fs and above 1.98 V at ff and sf, so the finding stays open in the pending list.
      - yes, open
    * - R2
      - high
@@ -80,8 +80,8 @@ Findings
      - high
      - In the cross-coupled negative pump an output NMOS with its body at the well is forward-biased by about 1.2 V when its flying node swings to -vdd.
      - The output switches keep their bodies at the lower terminal through two body-switch NMOS in their own isolated p-well; the VSS-side switches are PMOS.
-     - The output switch now closes before its plate falls, with its body on the well (L3). settle prints the largest forward bias of any junction in gw_pump and gw_cmp, which is still above 0.3 V at most corners, so the finding stays open in the pending list.
-     - yes, open
+     - The output switch closes before its plate falls, with its body on the well, and its gate rides a cross-coupled boost pair (L3, P1). settle prints the largest forward bias of any junction in gw_pump and gw_cmp: 0.147 to 0.188 V at every corner and both codes (commit 04ae28b).
+     - yes
 
 Calibration and sequencing cases
 --------------------------------
@@ -157,21 +157,21 @@ The landed netlists were read block by block, and the short benches were run at 
    * - L3
      - high
      - The output-switch body junctions of the pump are forward-biased by 0.55 to 0.82 V while running and by 1.1 V from a cold pump.
-     - The vss switch opens and the output switch closes on one tap of the delay chain, and the plate falls three taps later through a weak 5 V driver. The output switch body sits on the well, and the body switches are gone.
-     - settle prints pump_forward_v at every corner and both codes. The output-switch bodies stay under 0.21 V, but boost-node overshoot and one kit-gate output give 0.28 to 0.52 V against 0.3 V over every corner and code in the CI run of commit 9e4f4b5, so the row is pending with one recorded attempt.
-     - yes, open
+     - Both switch gates of each side ride cross-coupled boost pairs, and two cross-coupled nor2_1 gates give phases that never overlap, so the vss switch opens and the output switch closes before the plate falls, and the output switch opens before the vss switch closes. Each flying node carries 32 fF to vss against the kicks of its switches. The output switch body sits on the well.
+     - settle prints pump_forward_v at every corner and both codes: 0.147 to 0.188 V against 0.3 V (commit 04ae28b, three recorded attempts). It is not yet a row of the project's own configuration.
+     - yes
    * - L4
      - high
      - At 1.62 V the largest 1.8 V device voltage is 2.00 to 2.08 V, and the well comparator's drains dip to -0.44 V at each strobe. The printed bound paired nodes that share no device.
      - 5.5 fF MIM capacitors hold the comparator drains near vss. tools/device_bound.py bounds every 1.8 V device by its own terminal pairs and every kit cell at its pins.
-     - settle prints v18_max from the generated bound. It is 1.84 to 2.31 V in the CI run of commit 9e4f4b5, every excess a kit-cell pin of the pump timing ringing past the rails, so the row is pending with one recorded attempt. func keeps its older bound on the array nodes.
+     - settle prints v18_max from the generated bound, integrating with Gear because the trapezoidal rule rang on kit-cell pins. It is 1.822 to 1.920 V at tt, ss and fs and 2.069 to 2.080 V at ff and sf (commit 04ae28b, three recorded attempts), where gw_cmp's latch nodes and gw_ctrl's phase flop pass the 1.98 V rails by 70 to 100 mV. func keeps its older bound on the array nodes.
      - yes, open
    * - L5
      - medium
      - The pump timed its power switches from a gate chain instead of a cross-coupled stage.
-     - Not done. Only the boost-restore pair is cross-coupled, and the power switches are still timed by a delay chain of kit cells.
-     - settle.
-     - open
+     - The power stage is cross-coupled: each vss-switch gate rides a boost pair restored to vss by a cross-coupled PMOS pair, and each output-switch gate a boost pair restored to vpw by a cross-coupled NMOS pair. The delay chain that timed the switches is gone.
+     - Read of gw_pump; settle.
+     - yes
    * - L6
      - medium
      - The pump used sky130_fd_sc_hd__dlygate4sd3_1, whose hvt PMOS fails the model's parameter check at ss, -40 C.
@@ -237,9 +237,9 @@ Review of the changed plan
    * - P1
      - high
      - An output switch gated straight from the opposite flying node sees at most abs(vpw) of drive and conducts only once its own node is 0.8 to 1.1 V below ground.
-     - The output switch gate is driven from vdd down to its boost node, and the output switch closes before the plate falls. The power stage is not cross-coupled (L5).
+     - The output switch gate rides a boost pair from vpw to about vpw + vdd, so its drive does not depend on the opposite flying node, and the output switch closes before the plate falls (L5).
      - settle prints the forward bias at codes 0 and 15 (L3).
-     - partly
+     - yes
    * - P2
      - high
      - A comparator offset stored during precharge leaves the lines' reset noise and the release step in the decision, against about 1 mV a code near the target.

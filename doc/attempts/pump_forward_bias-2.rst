@@ -74,7 +74,7 @@ Figures
      - 0.184
      - 13.9
 
-The cold and running figures were equal in every run. Runs: ``signoff sim signoff/grudge_well.toml settle --corner C --at code=N --out build/pump_a2_C_N`` on commit d080b37, with the bias block on the schematic and the column extracted. tt code 0, ss code 0, ff code 15 and sf code 15 were not run. Every run met the settle and ripple rows. In a pump-alone deck with the well held at -0.1 V and -0.6 V, the flying nodes stayed within 0.16 V of vss and vpw at ff and ss.
+The cold and running figures were equal in every run. Runs: ``signoff sim signoff/grudge_well.toml settle --corner C --at code=N --out build/pump_a2_C_N`` on commit d080b37, with the bias block on the schematic and the column extracted. tt code 0, ss code 0, ff code 15 and sf code 15 were not run. Every run met the settle and ripple rows. In a plain ngspice deck of gw_pump alone (not kept in the project) with the well held at -0.1 V and -0.6 V, the flying nodes stayed within 0.16 V of vss and vpw at ff and ss.
 
 What is left
 ------------
