@@ -19,6 +19,7 @@ xstate stroke_clk drive_b en vss vss vdd vdd drive drive_b sky130_fd_sc_hd__edfx
 
 * split each stroke into two phases that never overlap
 * Each phase starts only once the other side's output-gate kick has fallen, so an output switch is off before the vss switch of its side closes.
+* A vss switch opens one gate after its phase ends, ahead of the three gates that close the output switch of its side.
 xopen_a drive_b kick_out_b vss vss vdd vdd open_a sky130_fd_sc_hd__nor2_1
 xopen_b drive kick_out_a vss vss vdd vdd open_b sky130_fd_sc_hd__nor2_1
 
@@ -30,7 +31,7 @@ xkick_ground_b open_a vss vss vdd vdd kick_ground_b sky130_fd_sc_hd__inv_2
 
 * drive the bottom plates
 * The drivers are 5 V devices, because the boost edges reach each plate through the switch gates and the flying cap and kick it past either rail.
-* The pull-down shares its gate with the output-gate kick and the pull-up with the vss-switch kick, so a plate never moves against a closed switch of the wrong kind.
+* The pull-down shares its gate with the output-gate kick and the pull-up with the vss-switch kick, so a plate falls only with its output switch on and rises only with its vss switch on.
 xplate_a_p plate_a kick_ground_a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 pd=3.58 as=0.435 ps=3.58 ; about 4 ns rise, so the vss switch is fully on before the flying node lifts
 xplate_a_n plate_a kick_out_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58 ; about 3 ns fall, behind the output switch
 xplate_b_p plate_b kick_ground_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 pd=3.58 as=0.435 ps=3.58 ; as xplate_a_p
@@ -41,7 +42,7 @@ xfly_a fly_a plate_a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF, 7 to 17 mV a s
 xfly_b fly_b plate_b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; as xfly_a
 
 * boost the vss switch gates from vss to about -vdd
-xboost_a boost_a kick_ground_a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF, about four times the gates it swings
+xboost_a boost_a kick_ground_a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF, about six times the gates it swings
 xboost_b boost_b kick_ground_b sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; as xboost_a
 xboost_hold_a boost_a boost_b vss vss sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 pd=4.58 as=0.58 ps=4.58 ; restores the high level to vss once a stroke
 xboost_hold_b boost_b boost_a vss vss sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 pd=4.58 as=0.58 ps=4.58 ; as xboost_hold_a
@@ -60,13 +61,13 @@ xground_b fly_b boost_b vss vss sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 p
 
 * hold the flying nodes against the gate kicks
 * A switch that opens injects its channel charge, and a gate that rises couples in, while the flying node floats with only its wiring.
-* The node swings only between vss and vpw, so this capacitor costs about a fifth of the stroke at code 15 and far less at code 0.
+* The node swings only between vss and vpw, so this capacitor costs about 15% of the stroke at code 15 and far less at code 0.
 xsteady_a fly_a vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF keeps the kicks under 0.16 V
 xsteady_b fly_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; as xsteady_a
 
 * deliver to the well
 * The bodies sit on vpw, because the flying node never falls more than the switch drop below it.
-xout_a vpw out_gate_a fly_a vpw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 pd=8.58 as=1.16 ps=8.58 ; carries the plate fall within 0.1 V
+xout_a vpw out_gate_a fly_a vpw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 pd=8.58 as=1.16 ps=8.58 ; carries the plate fall within about 0.15 V
 xout_b vpw out_gate_b fly_b vpw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 pd=8.58 as=1.16 ps=8.58 ; as xout_a
 
 * estimate the wire loads
