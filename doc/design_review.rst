@@ -176,7 +176,7 @@ The landed netlists were read block by block, and the short benches were run at 
      - medium
      - The pump used sky130_fd_sc_hd__dlygate4sd3_1, whose hvt PMOS fails the model's parameter check at ss, -40 C.
      - The pump's delay cells are sky130_fd_sc_hd__dlymetal6s2s_1, as in gw_ctrl.
-     - The settle deck of commit 5f65957, switched by hand to ss, -40 C, 1.62 V with resistors and capacitors high, ran 100 ns as a plain ngspice deck with the model check on. It ran to its end with 157 non-fatal warnings of a negative Eta0 on short NMOS, the pump's delay cells among them, and no fatal check.
+     - The settle deck of commit 5f65957, switched by hand to ss, -40 C, 1.62 V with resistors and capacitors high, ran 100 ns as a plain ngspice deck with the model check on. It ran to its end with 157 non-fatal warnings of a negative Eta0 on short NMOS, the pump's delay cells among them, and no fatal check. The rebuilt pump of commit 04ae28b, with its edfxbp_1, nor2_1, buf_2 and inv_2 cells, ran 170 ns alone at ss, -40 C, 1.62 V in a plain ngspice deck with the model check on (a deck not kept in the project) and gave no warning.
      - yes
    * - L7
      - medium
