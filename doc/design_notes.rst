@@ -152,10 +152,10 @@ Data pin of the pump flop kicked its driver below vss
     With the boost-pair stage in place, the largest junction forward bias at ss, code 15 was 0.29 V on the xor2_1 output that fed the state flop's data pin (settle, commit d080b37). The flop's clock edge couples back through its data input onto the weak xor2_1 output. The state flop is now an edfxbp_1 whose enable pin takes pump_en and whose data pin takes its own Q_N, so no separate gate drives the data pin.
 
 Pump flop started against its forced output
-    The pump's idle initial conditions forced drive low but left the state flop's master and slave free. In the settle deck the operating point settled the flop at drive high with drive held low, so the first time point stepped drive up and the pump took a stroke that the comparator never asked for. The idle include now forces the flop's master and slave nodes too.
+    The pump's idle initial conditions forced drive low but left the state flop's master and slave free. In a 0.4 us cut of the settle deck at ff, code 0 (commit d080b37), the operating point settled the flop at drive high with drive held low, so the first time point stepped drive up against the state that the other pump nodes were given. The idle include now forces the flop's master and slave nodes too.
 
 Trapezoidal ringing read as overshoot
-    In a 0.4 us cut of the settle deck at ff, code 0, drive read -0.168, +0.107, -0.050 and +0.031 V at successive time points after a flop edge, and pump_en and the phase nets rang the same way. A sign that alternates at every point is numerical, because these nodes carry only resistance and capacitance. With ``.option method=gear`` the same cut gave v18_max 2.071 V instead of 2.205 V, the ringing was gone, and the run took 114 CPU-seconds against 139. The settle bench now integrates with Gear.
+    In a 0.4 us cut of the settle deck at ff, code 0, drive read -0.168, +0.107, -0.050 and +0.031 V at successive time points after a flop edge, and pump_en and the phase nets rang the same way. A sign that alternates at every point is numerical, because these nodes carry only resistance and capacitance. With ``.option method=gear`` the same cut gave v18_max 2.071 V instead of 2.205 V, and the ringing was gone. The settle bench now integrates with Gear. The cut took 114 CPU-seconds against 139, but whole settle runs took 547 to 879 CPU-seconds against 455 to 574 before.
 
 Crossings
 ---------
