@@ -26,7 +26,7 @@ Every block is hand-written SPICE on the SKY130 kit and simulated in ngspice. Th
 
 ## Results
 
-Figures come from one `.ci/run` on a clean clone of commit 9e4f4b5 (2026-12-21), except the two well rows. The pump has been rebuilt since then, and those two rows come from `signoff sim signoff/grudge_well.toml settle` at every corner and codes 0 and 15 on commit 04ae28b. The rows that hold the whole macro have not been run on the rebuilt pump. The bit column is the extracted layout in every row that holds it (function, hold leakage, bitline differential, sense offset, read access, standby and the settle load). Every other block is simulated from its schematic with estimated junction areas and wire loads, so signoff labels the rows "schematic". Each figure is the worst over the corners that the row names, with the dose model at its higher level (edge threshold lowered by 200 mV).
+Figures come from one `.ci/run` on a clean clone of commit 9e4f4b5 (2026-12-21), except the two well rows. The pump has been rebuilt since then, and those two rows come from `signoff sim signoff/grudge_well.toml settle` at every corner and codes 0 and 15 on commit 04ae28b. Of the rows that hold the whole macro, only function at tt has been run on the rebuilt pump (512 bits, commit 8d832e5). The bit column is the extracted layout in every row that holds it (function, hold leakage, bitline differential, sense offset, read access, standby and the settle load). Every other block is simulated from its schematic with estimated junction areas and wire loads, so signoff labels the rows "schematic". Each figure is the worst over the corners that the row names, with the dose model at its higher level (edge threshold lowered by 200 mV).
 
 | Row | Limit | Figure | Worst corner | From |
 |---|---|---|---|---|
