@@ -158,7 +158,7 @@ The landed netlists were read block by block, and the short benches were run at 
      - high
      - The output-switch body junctions of the pump are forward-biased by 0.55 to 0.82 V while running and by 1.1 V from a cold pump.
      - Both switch gates of each side ride cross-coupled boost pairs, and two cross-coupled nor2_1 gates give phases that never overlap, so the vss switch opens and the output switch closes before the plate falls, and the output switch opens before the vss switch closes. Each flying node carries 32 fF to vss against the kicks of its switches. The output switch body sits on the well.
-     - settle prints pump_forward_v at every corner and both codes: 0.147 to 0.188 V against 0.3 V (commit 04ae28b, three recorded attempts). It is not yet a row of the project's own configuration.
+     - settle prints pump_forward_v at every corner and both codes: 0.147 to 0.188 V against 0.3 V (commit 04ae28b, three recorded attempts). The project's own row pump_forward_bias holds it in CI.
      - yes
    * - L4
      - high
