@@ -9,7 +9,7 @@
 .include macro_released.spice
 
 .option klu bypass=1
-.save v(clk) v(vdd) v(xmacro.sae) v(xmacro.xctrl.iso_off) v(xmacro.xctrl.sae_b) v(xmacro.iso) v(xmacro.iso_b)
+.save v(clk) v(vdd) v(xmacro.sae) v(xmacro.xctrl.iso_off) v(xmacro.xctrl.sae_arm) v(xmacro.xctrl.sae_b) v(xmacro.iso) v(xmacro.iso_b)
 .save v(xmacro.pre_b) v(xmacro.wl_en) v(xmacro.wl1) v(xmacro.wl2)
 * latch inputs, named as in the extracted column
 .save v(xmacro.xarray.xcol0.xdout_set_b) v(xmacro.xarray.xcol1.xdout_set_b) v(xmacro.xarray.xcol2.xdout_set_b) v(xmacro.xarray.xcol3.xdout_set_b)
@@ -71,6 +71,7 @@ meas tran wl_fall when v(xmacro.wl{$row})=$&half fall=1 from=$&start to=$&stop
 meas tran iso_off_rise when v(xmacro.xctrl.iso_off)=$&half rise=1 from=$&start to=$&stop
 meas tran iso_fall when v(xmacro.iso)=$&half fall=1 from=$&start to=$&stop
 meas tran iso_b_rise when v(xmacro.iso_b)=$&half rise=1 from=$&start to=$&stop
+meas tran sae_arm_rise when v(xmacro.xctrl.sae_arm)=$&half rise=1 from=$&start to=$&stop
 meas tran sae_b_fall when v(xmacro.xctrl.sae_b)=$&half fall=1 from=$&start to=$&stop
 meas tran sae_rise when v(xmacro.sae)=$&half rise=1 from=$&start to=$&stop
 meas tran latch_fall when v($latch)=$&half fall=1 from=$&start to=$&stop
@@ -104,12 +105,16 @@ echo "clk_fall_to_dout_ns = $&clk_fall_to_dout_ns"
 * print the ordering margins, each positive when the order holds
 let wl_to_iso_off_ns = (iso_fall - wl_fall) * 1e9
 let iso_b_to_sae_ns = (sae_rise - iso_b_rise) * 1e9
+let iso_to_iso_b_ns = (iso_b_rise - iso_fall) * 1e9
 let iso_to_sae_ns = (sae_rise - iso_fall) * 1e9
 let wl_to_pre_b_ns = (pre_b_fall - wl_fall) * 1e9
 echo "wl_to_iso_off_ns = $&wl_to_iso_off_ns"
+echo "iso_to_iso_b_ns = $&iso_to_iso_b_ns"
 echo "iso_b_to_sae_ns = $&iso_b_to_sae_ns"
 echo "iso_to_sae_ns = $&iso_to_sae_ns"
 echo "wl_to_pre_b_ns = $&wl_to_pre_b_ns"
+let sae_arm_to_iso_b_ns = (iso_b_rise - sae_arm_rise) * 1e9
+echo "sae_arm_to_iso_b_ns = $&sae_arm_to_iso_b_ns"
 rusage totalcputime
 .endc
 .end
