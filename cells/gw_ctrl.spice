@@ -52,8 +52,8 @@ xdly3 gclk_d2 vss vss vdd vdd gclk_dly sky130_fd_sc_hd__dlymetal6s2s_1 ; as xdly
 
 * enable the word lines
 * pre_b is an input, so no word line can rise before precharge has been released.
-xwl_nand clk gclk_dly pre_b vss vss vdd vdd wl_en_b sky130_fd_sc_hd__nand3_2 ; drives the inverter below
-xwl_drv wl_en_b vss vss vdd vdd wl_en sky130_fd_sc_hd__inv_4 ; 16 row-driver gates and the wire
+xwl_nand clk gclk_dly pre_b vss vss vdd vdd wl_en_b sky130_fd_sc_hd__nand3_4 ; drives the inverter below
+xwl_drv wl_en_b vss vss vdd vdd wl_en sky130_fd_sc_hd__inv_8 ; 16 row drivers at 4 um of gate each and the wire, about 100 fF, inv_12 loaded the NAND too much
 
 * enable the write drivers
 xwen_nand clk gclk_dly we_q vss vss vdd vdd wen_b sky130_fd_sc_hd__nand3_2 ; drives the inverter below
@@ -63,17 +63,32 @@ xwen_drv wen_b vss vss vdd vdd wen sky130_fd_sc_hd__inv_4 ; 32 write-enable gate
 * sae_off is an input, so isolation never opens before the sense amplifiers are reset.
 * Isolation stays open through idle cycles, so the sense nodes precharge with the bitlines and no latched node holds an isolation PMOS across vdd in hold.
 xidle ce_q vss vss vdd vdd idle sky130_fd_sc_hd__inv_1 ; two gate loads
-xiso_gate clk gclk sae_off idle sae_off vss vss vdd vdd iso_off sky130_fd_sc_hd__a32oi_2 ; drives three inverters
-xiso_drv iso_off vss vss vdd vdd iso sky130_fd_sc_hd__inv_4 ; 32 transmission-gate NMOS and the wire
-xiso_pre iso_off vss vss vdd vdd iso_on sky130_fd_sc_hd__inv_2 ; taper stage
-xiso_b_drv iso_on vss vss vdd vdd iso_b sky130_fd_sc_hd__inv_8 ; 32 transmission-gate PMOS and the wire, fast because sae waits for it
+* iso_off = !(sae_off & (clk & gclk | idle)), built from standard-threshold devices
+* clk falling lifts iso_off through two PMOS in series, the kit gate's hvt stack took 0.37 ns for it at ss.
+xiso_n_sae iso_off sae_off iso_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 pd=4.58 as=0.58 ps=4.58 ; opens isolation on clk rise, off the access path
+xiso_n_clk iso_mid clk iso_clk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 pd=4.58 as=0.58 ps=4.58 ; as xiso_n_sae
+xiso_n_gclk iso_clk gclk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 pd=4.58 as=0.58 ps=4.58 ; as xiso_n_sae
+xiso_n_idle iso_mid idle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58 ; idle cycles only, no timing
+xiso_p_sae iso_off sae_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58 ; holds isolation off while sae is high
+xiso_p_clk iso_off clk iso_up vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58 ; about 55 fF of taper gates through two in series, and slow enough that iso falls after the word line
+xiso_p_gclk iso_off gclk iso_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58 ; gclk falls after clk, so it only keeps the node up
+xiso_p_idle iso_up idle vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58 ; as xiso_p_clk
+xiso_drv iso_off vss vss vdd vdd iso sky130_fd_sc_hd__inv_12 ; 32 transmission-gate NMOS and about 170 fF of column wiring
+xiso_pre iso_off vss vss vdd vdd iso_on sky130_fd_sc_hd__inv_8 ; taper stage into the iso_b driver
+* The iso_b driver uses standard-threshold PMOS, because the kit cells' hvt PMOS is about half as strong at ss, -40 C.
+xiso_b_p iso_b iso_on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=6 ad=1.16 pd=8.58 as=1.16 ps=8.58 ; 32 transmission-gate PMOS and about 200 fF of column wiring, sae waits for it
+xiso_b_n iso_b iso_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 pd=8.58 as=1.16 ps=8.58 ; opens isolation on clk rise, off the access path
 
 * fire the sense amplifiers on read cycles
 * iso_b is the later of the two isolation gates, so sae waits for it and never rises with isolation on.
 xread we_q ce_q vss vss vdd vdd read_b sky130_fd_sc_hd__nand2b_1 ; one gate load
-xsae_arm clk read_b vss vss vdd vdd sae_arm sky130_fd_sc_hd__nor2_1 ; one gate load
-xsae_nand sae_arm iso_b vss vss vdd vdd sae_b sky130_fd_sc_hd__nand2_4 ; drives the inverter below
-xsae_drv sae_b vss vss vdd vdd sae sky130_fd_sc_hd__inv_16 ; 16 sense tails, 16 output latches and the wire, about 150 fF
+xsae_arm clk read_b vss vss vdd vdd sae_arm sky130_fd_sc_hd__nor2_2 ; rises on clk fall ahead of iso_b
+xsae_n_arm sae_b sae_arm sae_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 pd=8.58 as=1.16 ps=8.58 ; first taper stage, two in series against about 70 fF of driver gate
+xsae_n_iso sae_mid iso_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 pd=8.58 as=1.16 ps=8.58 ; as xsae_n_arm
+xsae_p_arm sae_b sae_arm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58 ; releases sae on clk rise, off the access path
+xsae_p_iso sae_b iso_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58 ; as xsae_p_arm
+xsae_p sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 ad=1.16 pd=8.58 as=1.16 ps=8.58 ; 16 sense tails, 16 output latches and the column wiring, about 330 fF
+xsae_n sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 pd=8.58 as=1.16 ps=8.58 ; resets the sense amplifiers on clk rise, off the access path
 xsae_sense sae vss vss vdd vdd sae_off sky130_fd_sc_hd__inv_1 ; one gate load
 
 * restore the bitlines
