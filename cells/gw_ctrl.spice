@@ -64,7 +64,7 @@ xwen_drv wen_b vss vss vdd vdd wen sky130_fd_sc_hd__inv_4 ; 32 write-enable gate
 * Isolation stays open through idle cycles, so the sense nodes precharge with the bitlines and no latched node holds an isolation PMOS across vdd in hold.
 xidle ce_q vss vss vdd vdd idle sky130_fd_sc_hd__inv_1 ; two gate loads
 * iso_off = !(sae_off & (clk & gclk | idle)), built from standard-threshold devices
-* clk falling lifts iso_off through two PMOS in series, the kit gate's hvt stack took 0.37 ns for it at ss.
+* On clk fall iso_off rises through two PMOS in series. The kit's a32oi_4, whose stack is hvt, took 0.37 ns for that at ss.
 xiso_n_sae iso_off sae_off iso_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 pd=4.58 as=0.58 ps=4.58 ; opens isolation on clk rise, off the access path
 xiso_n_clk iso_mid clk iso_clk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 pd=4.58 as=0.58 ps=4.58 ; as xiso_n_sae
 xiso_n_gclk iso_clk gclk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 pd=4.58 as=0.58 ps=4.58 ; as xiso_n_sae
@@ -75,7 +75,7 @@ xiso_p_gclk iso_off gclk iso_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 p
 xiso_p_idle iso_up idle vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58 ; as xiso_p_clk
 xiso_drv iso_off vss vss vdd vdd iso sky130_fd_sc_hd__inv_12 ; 32 transmission-gate NMOS and about 170 fF of column wiring
 xiso_pre iso_off vss vss vdd vdd iso_on sky130_fd_sc_hd__inv_8 ; taper stage into the iso_b driver
-* The iso_b driver uses standard-threshold PMOS, because the kit cells' hvt PMOS is about half as strong at ss, -40 C.
+* The iso_b and sae drivers use standard-threshold PMOS, because the kit cells' PMOS is hvt and gives the slow edges at ss, -40 C.
 xiso_b_p iso_b iso_on vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=6 ad=1.16 pd=8.58 as=1.16 ps=8.58 ; 32 transmission-gate PMOS and about 200 fF of column wiring, sae waits for it
 xiso_b_n iso_b iso_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 pd=8.58 as=1.16 ps=8.58 ; opens isolation on clk rise, off the access path
 
