@@ -222,6 +222,91 @@ Bitline periphery leaked in hold
 
     The lower dose still misses a third, and the periphery alone cannot close it. With no periphery current at all the cells give 2.03 nA over 4.27 nA, a ratio of 0.476, because the cell junctions hold 1.82 nA (7.1 pA a cell) at both well levels. A third needs that junction current halved as well, which shared storage and bitline diffusions in the drawn cell would give. The sense drains and tail (about 24 pA a column) could move from vdda to vdd with a precharge of the sense nodes and the tail from vdd while sae is low, which would also let PMOS-only isolation restore its nodes. Neither was tried.
 
+Clock fall to dout over its stage budget
+    On the extracted columns at ss (1.62 V, -40 C) clock fall to the slowest dout was 2.18 ns against the 1.2 ns stage budget, 1.46 ns of it to sae (2.17 and 1.44 ns in the CI run of commit 9e4f4b5). The access bench now prints every stage of that path at the half-supply crossings, and the ordering margins with it. The extracted column puts 9 to 13 fF of wiring a column on iso, iso_b and sae and 3.8 fF on each word line, so those nets carry 100 to 350 fF, about three times the estimates. Every rising edge of the path (iso_off, iso_b, sae) came from a kit cell, whose PMOS is the hvt device and weaker than pfet_01v8 of the same width. The output latch nodes in gw_dout carry 7 to 8 fF of wiring each against 0.84 um gates, so the latch took 0.55 ns from its set input to dout.
+
+    The fix has three parts:
+
+    - The isolation gate (iso_off), the iso_b driver, the sae NAND and the sae driver in gw_ctrl are built from nfet_01v8 and pfet_01v8. sae is driven by a two-stage taper, an 8 um NMOS stack into a 32 um PMOS and 8 um NMOS inverter, for about 330 fF.
+    - The word line falls sooner, because iso must wait for it. Each row driver discharges its word line through 4 um instead of 1 um and lifts its gate through 3 um instead of 1 um, and wl_en comes from nand3_4 and inv_8. An inv_12 on wl_en loaded the NAND3 so much that the word line fell 24 ps later than with inv_8.
+    - The output latch and its set and reset stacks are widened from 0.84 to 1.5 um, and the output inverter from 0.65/1.3 to 1.3/2.6 um, in gw_dout and in the drawn column alike. The column grows from 154.3 to 156.2 um in height. Magic's full rules and the KLayout deck give no markers, and LVS matches.
+
+    The isolation gate's pull-up sets the margin between the word line and iso. With 6 um PMOS, clock fall to dout was 1.10 ns but iso fell only 2 ps after the word line (build/access_e_ss). With 3 um, the margin was 0.20 ns and dout 1.24 ns (build/access_f_ss, also with the inv_12). Both runs were of working states that were not committed. The 4 um in use gives 0.12 ns at ss, 0.05 ns at sf (1.98 V, 105 C) and 0.037 ns at ff, where the margin is smallest. Before the change iso fell 12.5 ps ahead of the word line at ff (build/access_base_ff, commit 54f8b3d, clock fall to dout 0.98 ns), so the old chain broke that order at the fast corner. The sense enable still waits for iso_b, which turns off 0.04 ns after iso at ss and 0.014 ns after it at sf. The path from clock fall to a rising dout has 9 stages (iso_off, iso_on, iso_b, sae_b, sae, set_b, data, data_b, dout).
+
+    Figures from ``signoff sim signoff/grudge_well.toml access --corner ss`` on the extracted columns. The bench of commit 54f8b3d prints every figure below except iso to iso_b, which is taken from the same run's crossings:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Stage at ss (ns)
+         - Before (commit 54f8b3d, build/access_base2_ss)
+         - After (commit 1ca5f31, build/access_g_ss)
+       * - Clock fall to wl_en
+         - 0.189
+         - 0.180
+       * - wl_en to the word line
+         - 0.348
+         - 0.148
+       * - Clock fall to iso_off
+         - 0.277
+         - 0.251
+       * - iso_off to iso_b
+         - 0.585
+         - 0.242
+       * - iso_b to sae_b
+         - 0.214
+         - 0.078
+       * - sae_b to sae
+         - 0.382
+         - 0.127
+       * - sae to the latch input (set_b)
+         - 0.168
+         - 0.095
+       * - Latch input to dout
+         - 0.551
+         - 0.374
+       * - Clock fall to sae
+         - 1.458
+         - 0.698
+       * - Clock fall to the slowest dout
+         - 2.177
+         - 1.167
+       * - Read access (read_access row)
+         - 12.23
+         - 11.22
+       * - Word line to iso (ordering margin)
+         - 0.063
+         - 0.123
+       * - iso to iso_b
+         - 0.263
+         - 0.041
+       * - iso_b to sae
+         - 0.596
+         - 0.206
+       * - Word line to pre_b
+         - 1.030
+         - 0.819
+
+    Other runs on commit 1ca5f31:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Run
+         - Figure
+       * - access ``--corner sf``
+         - clock fall to dout 0.64 ns, word line to iso 0.050 ns, iso to iso_b 0.014 ns, iso_b to sae 0.117 ns
+       * - access ``--corner fs``
+         - clock fall to dout 0.90 ns, word line to iso 0.101 ns, iso to iso_b 0.023 ns, iso_b to sae 0.162 ns
+       * - access ``--corner ff``
+         - clock fall to dout 0.55 ns, word line to iso 0.037 ns, iso to iso_b 0.010 ns, iso_b to sae 0.105 ns
+       * - colread on signoff/gw_bitcol.toml ``--corner ss`` (105 C)
+         - 1648 mV, sae to dout 323 ps (469 ps in the periphery leakage entry above)
+       * - standby ``--corner tt``
+         - 28.0 uA (26.0 uA from vdd), against 27.9 uA in the CI run of commit 9e4f4b5
+       * - func ``--corner tt``
+         - 512 bits
+
 Crossings
 ---------
 
