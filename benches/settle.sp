@@ -129,8 +129,8 @@ xjunction_low vss vss vss vpw sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=51.25 pd=492
 
 .control
 set num_threads=1
-* a step bound of 0.5 ns, and a run that ends 3.3 us after the release
-tran 0.5n 3.35u
+* a step bound of 1 ns, and a run that ends 3.3 us after the release
+tran 1n 3.35u
 
 * take the release from the controller's clamp flop
 let half = 0.5*v(vdd)[0]
