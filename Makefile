@@ -41,9 +41,16 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn column's configuration runs beside the macro's on the cores that the macro's memory leaves idle.
 signoff: layout
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		echo "signoff run $$config"; $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || status=1; done; exit $$status
+	@mkdir -p build/logs
+	@status=0; for config in $(filter-out signoff/grudge_well.toml %.limits.toml,$(wildcard signoff/*.toml)); do \
+		( $(SIGNOFF) run $$config -j 2 > build/logs/signoff_$$(basename $$config .toml).log 2>&1; \
+		  echo $$? > build/logs/signoff_$$(basename $$config .toml).status ) & done; \
+	echo "signoff run $(CONFIG)"; $(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; wait; \
+	for config in $(filter-out signoff/grudge_well.toml %.limits.toml,$(wildcard signoff/*.toml)); do \
+		name=$$(basename $$config .toml); echo "signoff run $$config"; cat build/logs/signoff_$$name.log; \
+		[ "$$(cat build/logs/signoff_$$name.status)" = 0 ] || status=1; done; exit $$status
 
 # power-up, clock stop and code steps of the well bias, outside CI
 powerup:
