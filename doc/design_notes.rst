@@ -322,7 +322,7 @@ Clock fall to dout over its stage budget
 Crossings
 ---------
 
-Each block's shortest bench was run once, outside CI, at the corners that the specification's ranges allow beyond the sign-off's own (``benches/crossings.toml``, ``make crossings``). Slow and cold at 1.62 V, sf hot at 1.98 V and fs cold at 1.62 V are the sign-off's ss, sf and fs corners, so CI runs them. Every figure below is from ``signoff sim benches/crossings.toml`` on commit 275ad38, with the drawn column extracted where a bench holds it and the rest on the schematic. No block stopped working and no row was missed at these corners.
+Each block's shortest bench was run once, outside CI, at the corners that the specification's ranges allow beyond the sign-off's own (``benches/crossings.toml``, ``make crossings``). Slow and cold at 1.62 V, sf hot at 1.98 V and fs cold at 1.62 V are the sign-off's ss, sf and fs corners, so CI runs them. Every figure below is from ``signoff sim benches/crossings.toml`` on commit 275ad38, with the drawn column extracted where a bench holds it and the rest on the schematic. No block stopped working at these corners, and the settle row was missed once, as the second table shows.
 
 .. list-table::
    :header-rows: 1
@@ -348,7 +348,38 @@ Each block's shortest bench was run once, outside CI, at the corners that the sp
      - 12.21 (2.16)
      - 11.02 (0.97)
 
-The level shifters are held at every process corner at both temperature and supply ends by the shifter_flip row in CI. settle and droop were not run at these three corners.
+The level shifters are held at every process corner at both temperature and supply ends by the shifter_flip row in CI.
+
+settle and droop ran at the same three corners on the cross-coupled pump (``signoff sim benches/crossings.toml settle droop --corner ff_low_supply,ss_rc_low,ff_rc_high``, commit cf308b2, bias block and replica on the schematic, column extracted). At ss with R and C low the well reaches the code 15 band 3.24 us after the release, past the 3 us of the settle row, so that case is listed in signoff/pending. The power-up bench's ff, 1.62 V case now settles within the row, at 2.84 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - settle, code 0 / code 15
+     - ff, 105 C, 1.62 V
+     - ss, -40 C, 1.62 V, R and C low
+     - ff, 105 C, 1.98 V, R and C high
+   * - Settle (us)
+     - 0.222 / 2.842
+     - 0.225 / 3.244
+     - 0.122 / 1.282
+   * - Ripple (mV)
+     - 12.5 / 25.0
+     - 12.9 / 7.1
+     - 14.6 / 11.0
+   * - Forward bias (V)
+     - 0.158 / 0.159
+     - 0.199 / 0.137
+     - 0.163 / 0.163
+   * - Largest 1.8 V device voltage (V)
+     - 1.708 / 1.713
+     - 1.891 / 1.891
+     - 2.074 / 2.074
+   * - droop search, chosen and target code
+     - 10 and 10
+     - see below
+     - 9 and 11
+
 
 Other runs outside CI, on the same commit unless named:
 
