@@ -117,5 +117,5 @@ benches/dose_pumped.spice: tools/dose_overlay.py cells/gw_bitcell.spice
 
 # 1.8 V device bound and pump junctions of the settle bench
 benches/bound_settle.spice: tools/device_bound.py benches/settle.sp $(wildcard cells/*.spice)
-	$(PYTHON) tools/device_bound.py --deck benches/settle.sp --instance xbias --instance xcol --instance xclock \
+	$(PYTHON) tools/device_bound.py --deck benches/settle.sp --instance xbias --instance xclock \
 		--forward xbias.xpump --forward xbias.xcmp --out $@

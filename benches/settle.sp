@@ -58,50 +58,6 @@ cwire_phase phase vss 5f ; wire load estimate
 * well bias
 xbias clk phase code0 code1 code2 code3 clamp_rel vref vpw vdd vss gw_bias
 
-* one column in hold, precharge on
-xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b iso iso_b wen din sae dout vdda vdd vss vpw gw_bitcol
-rwl0 vss wl0 100
-rwl1 vss wl1 100
-rwl2 vss wl2 100
-rwl3 vss wl3 100
-rwl4 vss wl4 100
-rwl5 vss wl5 100
-rwl6 vss wl6 100
-rwl7 vss wl7 100
-rwl8 vss wl8 100
-rwl9 vss wl9 100
-rwl10 vss wl10 100
-rwl11 vss wl11 100
-rwl12 vss wl12 100
-rwl13 vss wl13 100
-rwl14 vss wl14 100
-rwl15 vss wl15 100
-vpre_b pre_b_source vss 0
-rpre_b pre_b_source pre_b 100
-viso_b iso_b_source vss {vdd}
-riso_b iso_b_source iso_b 100
-riso vss iso 100
-rwen vss wen 100
-rdin vss din 100
-rsae vss sae 100
-cload_dout dout vss 10f
-.ic v(xcol.q0)={vdd} v(xcol.qb0)=0
-.ic v(xcol.q1)=0 v(xcol.qb1)={vdd}
-.ic v(xcol.q2)={vdd} v(xcol.qb2)=0
-.ic v(xcol.q3)=0 v(xcol.qb3)={vdd}
-.ic v(xcol.q4)={vdd} v(xcol.qb4)=0
-.ic v(xcol.q5)=0 v(xcol.qb5)={vdd}
-.ic v(xcol.q6)={vdd} v(xcol.qb6)=0
-.ic v(xcol.q7)=0 v(xcol.qb7)={vdd}
-.ic v(xcol.q8)={vdd} v(xcol.qb8)=0
-.ic v(xcol.q9)=0 v(xcol.qb9)={vdd}
-.ic v(xcol.q10)={vdd} v(xcol.qb10)=0
-.ic v(xcol.q11)=0 v(xcol.qb11)={vdd}
-.ic v(xcol.q12)={vdd} v(xcol.qb12)=0
-.ic v(xcol.q13)=0 v(xcol.qb13)={vdd}
-.ic v(xcol.q14)={vdd} v(xcol.qb14)=0
-.ic v(xcol.q15)=0 v(xcol.qb15)={vdd}
-
 * start the pump idle, as after a clamped start
 .include pump_idle.spice
 xpump_idle xbias.xpump.drive xbias.xpump.drive_b
@@ -109,13 +65,14 @@ xpump_idle xbias.xpump.drive xbias.xpump.drive_b
 + xbias.xpump.boost_a xbias.xpump.boost_b xbias.xpump.out_gate_a xbias.xpump.out_gate_b
 + xbias.xpump.fly_a xbias.xpump.fly_b gw_pump_idle well=0
 
-* well junctions of the other 15 columns, 240 cells of 2.5 by 1.6 um
+* well junctions of the array in hold, 256 cells of 2.5 by 1.6 um, bitlines precharged
+* The areas are the drawn cell's, where no two devices share a diffusion. The column's periphery sits in the substrate.
 * The n+ junctions are off cell devices, because the kit's n+ diode with its milliohm series resistance gives microamps of numerical noise at these areas.
 * The p-well to deep n-well junction is its capacitance at 2 V reverse (0.22 fF/um2 and 0.25 fF/um of edge from the kit's diode, area in um2).
 * The kit's diode itself is left out, because its near-zero series resistance adds up to 100 uA of numerical current at this area.
-cwell_array vpw vdd 0.24p ; 960 um2 and 123 um of edge, 15/16 of the array
-xjunction_high vdda vss vdda vpw sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=36.6 pd=391 as=36.6 ps=391 ; high storage node and both bitline contacts a cell, 0.305 um2, as an off cell device
-xjunction_low vss vss vss vpw sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=51.25 pd=492 as=51.25 ps=492 ; low storage node and the pull-down sources a cell, 0.427 um2, as an off cell device
+cwell_array vpw vdd 0.256p ; 1024 um2 and 131 um of edge
+xjunction_high vdda vss vdda vpw sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=77.95 pd=834.6 as=77.95 ps=834.6 ; high storage node and both bitline contacts, 0.609 um2 and 6.52 um a cell
+xjunction_low vss vss vss vpw sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=109.1 pd=1049.6 as=109.1 ps=1049.6 ; low storage node and both pull-down sources, 0.853 um2 and 8.20 um a cell
 
 * sparse solver
 .option klu

@@ -37,7 +37,7 @@ Findings
    * - R4
      - high
      - With the whole array as the pump's load, the settle runs alone take 25 to 38 CPU minutes each and the sign-off needs 61 to 90 minutes on 8 cores.
-     - settle loads the bias with one real column and the other columns' well load as kit junction diodes; standby starts at done with the well at target and averages 1 us.
+     - settle loads the bias with the array's well load as two off cell devices with the drawn junction areas of all 256 cells and the p-well capacitance; standby starts at done with the well at target and averages 1 us.
      - Each deck prints its CPU time; the README gives CI's wall time.
      - yes
    * - R5

@@ -26,7 +26,7 @@ Every block is hand-written SPICE on the SKY130 kit and simulated in ngspice. Th
 
 ## Results
 
-Figures come from one `.ci/run` on a clean clone of commit 9e4f4b5 (2026-12-21), except the two well rows. The pump has been rebuilt since then, and those two rows come from `signoff sim signoff/grudge_well.toml settle` at every corner and codes 0 and 15 on commit 04ae28b. Of the rows that hold the whole macro, only function at tt has been run on the rebuilt pump (512 bits, commit 8d832e5). Commit 1ca5f31 then changed the clock-fall path in gw_ctrl, the row drivers and the column's output latch, and read_access and standby_current give that commit's figures from `signoff sim` by hand (doc/design_notes.rst). The bit column is the extracted layout in every row that holds it (function, hold leakage, bitline differential, sense offset, read access, standby and the settle load). Every other block is simulated from its schematic with estimated junction areas and wire loads, so signoff labels the rows "schematic". Each figure is the worst over the corners that the row names, with the dose model at its higher level (edge threshold lowered by 200 mV).
+Figures come from one `.ci/run` on a clean clone of commit 9e4f4b5 (2026-12-21), except the two well rows. The pump has been rebuilt since then, and those two rows come from `signoff sim signoff/grudge_well.toml settle` at every corner and codes 0 and 15 on commit 04ae28b. Of the rows that hold the whole macro, only function at tt has been run on the rebuilt pump (512 bits, commit 8d832e5). Commit 1ca5f31 then changed the clock-fall path in gw_ctrl, the row drivers and the column's output latch, and read_access and standby_current give that commit's figures from `signoff sim` by hand (doc/design_notes.rst). The bit column is the extracted layout in every row that holds it (function, hold leakage, bitline differential, sense offset, read access, and standby). Every other block is simulated from its schematic with estimated junction areas and wire loads, so signoff labels the rows "schematic". Each figure is the worst over the corners that the row names, with the dose model at its higher level (edge threshold lowered by 200 mV).
 
 | Row | Limit | Figure | Worst corner | From |
 |---|---|---|---|---|
@@ -37,8 +37,8 @@ Figures come from one `.ci/run` on a clean clone of commit 9e4f4b5 (2026-12-21),
 | bitline_differential | at least 120 mV | 1648 mV | ss, 105 C | extracted column |
 | sense_offset_sigma | at most 15 mV | 10.47 mV | ff, 30 seeds | extracted column |
 | read_access | at most 14 ns | 11.22 ns | ss | extracted column |
-| well_settle_time | at most 3 us | 2.28 us | fs, code 15 | schematic, extracted column as load |
-| well_ripple | at most 30 mV | 24.4 mV | fs, code 15 | schematic, extracted column as load |
+| well_settle_time | at most 3 us | 2.28 us | fs, code 15 | schematic, drawn cell junctions as load |
+| well_ripple | at most 30 mV | 24.4 mV | fs, code 15 | schematic, drawn cell junctions as load |
 | standby_current | at most 40 uA | 28.0 uA | tt | extracted column |
 | shifter_flip (project row) | at most 3 ns | 1.90 ns | ss, 105 C, 1.62 V, well at 0 V | schematic |
 | column_bitline_differential (drawn column) | at least 120 mV | 1648 mV | ss, 105 C | extracted |
