@@ -320,7 +320,7 @@ Clock fall to dout over its stage budget
          - 512 bits
 
 Settle load carried half the drawn cell junctions
-    The settle bench loaded the well with one extracted column and the other 15 columns as two off devices with the first junction estimates (0.305 and 0.427 um2 a cell), which are half the drawn areas. The drawn cell, whose devices share no diffusion, has 0.609 um2 of n+ at vdda (storage node and both bitline contacts) and 0.853 um2 at vss a cell. Both devices now carry the drawn areas and perimeters of all 256 cells, and the extracted column is gone from the bench, because its periphery sits in the substrate and adds nothing to the well but run time. At tt, fs and ff, code 15 the settle times are unchanged to 1 ns (1.762, 2.283 and 1.682 us), the ripple moved from 10.32 to 10.34, 24.4 to 26.0 and 12.5 to 12.7 mV, and a run takes 260 to 285 CPU-seconds instead of 578 (``signoff sim signoff/grudge_well.toml settle --corner C --at code=15``, commit 7ba1ed3 for the new load, against commit cf308b2 at the same 1 ns step bound).
+    The settle bench loaded the well with one extracted column and the other 15 columns as two off devices with the first junction estimates (0.305 and 0.427 um2 a cell), which are half the drawn areas. The drawn cell, whose devices share no diffusion, has 0.609 um2 of n+ at vdda (storage node and both bitline contacts) and 0.853 um2 at vss a cell. Both devices now carry the drawn areas and perimeters of all 256 cells, and the extracted column is gone from the bench, because its periphery sits in the substrate and adds nothing to the well but run time. At tt, fs and ff, code 15 the settle times are unchanged to 1 ns (1.762, 2.283 and 1.682 us), the ripple moved from 10.32 to 10.34, 24.4 to 26.0 and 12.5 to 12.7 mV, and a run takes 260 to 285 CPU-seconds instead of 578 (``signoff sim signoff/grudge_well.toml settle --corner C --at code=15``, commit cbf53c0 for the new load, against commit cf308b2 at the same 1 ns step bound).
 
 Crossings
 ---------
