@@ -380,9 +380,10 @@ settle and droop ran at the same three corners on the cross-coupled pump (``sign
      - 2.074 / 2.074
    * - droop search, chosen and target code
      - 10 and 10
-     - see below
+     - no figure
      - 9 and 11
 
+At ss with R and C low the droop transient stopped at 1.049 of its 1.06 us on an edge device's gate-shift source, the abstol fault that signoff/pending lists, so that corner gave no code. These settle runs still loaded the well with one extracted column and the other columns' first junction estimates.
 
 Other runs outside CI, on the same commit unless named:
 
