@@ -14,12 +14,12 @@ xcmp clk tap reference pump_en vdd vss gw_cmp
 
 * match the comparator inputs
 * The reference input sees about the tap's source impedance and capacitance, so the strobe kickback, a few hundred millivolts on a bare tap, lands on both inputs alike.
-xreference1 vss reference1 vss sky130_fd_pr__res_high_po_0p35 l=15.86 ; unit, six make the tap impedance at mid code
-xreference2 reference1 reference2 vss sky130_fd_pr__res_high_po_0p35 l=15.86 ; unit
-xreference3 reference2 reference3 vss sky130_fd_pr__res_high_po_0p35 l=15.86 ; unit
-xreference4 reference3 reference4 vss sky130_fd_pr__res_high_po_0p35 l=15.86 ; unit
-xreference5 reference4 reference5 vss sky130_fd_pr__res_high_po_0p35 l=15.86 ; unit
-xreference6 reference5 reference vss sky130_fd_pr__res_high_po_0p35 l=15.86 ; unit
+xreference1 vss reference1 vss sky130_fd_pr__res_high_po_0p35 l=23.8 ; unit, six make the tap impedance at mid code
+xreference2 reference1 reference2 vss sky130_fd_pr__res_high_po_0p35 l=23.8 ; unit
+xreference3 reference2 reference3 vss sky130_fd_pr__res_high_po_0p35 l=23.8 ; unit
+xreference4 reference3 reference4 vss sky130_fd_pr__res_high_po_0p35 l=23.8 ; unit
+xreference5 reference4 reference5 vss sky130_fd_pr__res_high_po_0p35 l=23.8 ; unit
+xreference6 reference5 reference vss sky130_fd_pr__res_high_po_0p35 l=23.8 ; unit
 xtap_cap tap vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF holds the kickback to a few millivolts
 xreference_cap reference vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; as xtap_cap
 
