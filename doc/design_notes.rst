@@ -323,7 +323,7 @@ Settle load carried half the drawn cell junctions
     The settle bench loaded the well with one extracted column and the other 15 columns as two off devices with the first junction estimates (0.305 and 0.427 um2 a cell), which are half the drawn areas. The drawn cell, whose devices share no diffusion, has 0.609 um2 of n+ at vdda (storage node and both bitline contacts) and 0.853 um2 at vss a cell. Both devices now carry the drawn areas and perimeters of all 256 cells, and the extracted column is gone from the bench, because its periphery sits in the substrate and adds nothing to the well but run time. At tt, fs and ff, code 15 the settle times are unchanged to 1 ns (1.762, 2.283 and 1.682 us), the ripple moved from 10.32 to 10.34, 24.4 to 26.0 and 12.5 to 12.7 mV, and a run takes 260 to 285 CPU-seconds instead of 578 (``signoff sim signoff/grudge_well.toml settle --corner C --at code=15``, commit cbf53c0 for the new load, against commit cf308b2 at the same 1 ns step bound).
 
 Well slow to settle with the divider resistors low
-    At ss, -40 C, 1.62 V with resistors and capacitors at their low corner (a crossing) the well reached the code 15 band 3.26 us after the release, past the 3 us of the settle row (``signoff sim benches/crossings.toml settle --corner ss_rc_low --at code=15``, commit cbf53c0). At -0.6 V the divider draws about 2 uA from vref into the well, half of what the pump delivers at ss, and it draws more as the resistors fall while the flying capacitors shrink with them. The unit resistor is now 23.8 um long (25 kohm) instead of 15.86 um (16.7 kohm), in the divider and in the comparator's reference leg, so the divider takes two thirds of the current and the leg ratios stay as they were. The same case now settles in 2.32 us. At the five sign-off corners and both codes the settle time is 0.12 to 1.92 us (fs, code 15), the ripple 9.2 to 14.1 mV, the forward bias 0.147 to 0.185 V, and the largest 1.8 V device voltage is unchanged (2.076 V at sf), from ``signoff sim signoff/grudge_well.toml settle --corner C --at code=N`` on the schematic with the new divider (commit of this note).
+    At ss, -40 C, 1.62 V with resistors and capacitors at their low corner (a crossing) the well reached the code 15 band 3.26 us after the release, past the 3 us of the settle row (``signoff sim benches/crossings.toml settle --corner ss_rc_low --at code=15``, commit cbf53c0). At -0.6 V the divider draws about 2 uA from vref into the well, half of what the pump delivers at ss, and it draws more as the resistors fall while the flying capacitors shrink with them. The unit resistor is now 23.8 um long (25 kohm) instead of 15.86 um (16.7 kohm), in the divider and in the comparator's reference leg, so the divider takes two thirds of the current and the leg ratios stay as they were. The same case now settles in 2.32 us. At the five sign-off corners and both codes the settle time is 0.12 to 1.92 us (fs, code 15), the ripple 9.2 to 14.1 mV, the forward bias 0.147 to 0.185 V, and the largest 1.8 V device voltage is unchanged (2.076 V at sf), from ``signoff sim signoff/grudge_well.toml settle --corner C --at code=N`` on the schematic with the new divider (commit 0d95a06).
 
 Crossings
 ---------
