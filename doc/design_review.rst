@@ -182,13 +182,13 @@ The landed netlists were read block by block, and the short benches were run at 
      - medium
      - A step to less reverse bias is lifted only by the divider current, about 0.2 V/us, close to the planned trial waits.
      - The trial waits of the calibration logic are set from the measured step times.
-     - codestep steps the code 0 to 15, 15 to 0 and one LSB each way on the bias block with gw_ctrl (make powerup, outside CI). Its first runs at ss and ff lost their figures to a fault in its control script, now mended, so the step times are not recorded yet. The power-up bench gives the settle from a clamped well: 1.81 us at ss, and more than 2 us at ff, 105 C, 1.62 V.
-     - yes
+     - codestep steps the code 0 to 15, 15 to 0 and one LSB each way on the bias block with gw_ctrl (make powerup, outside CI). On the first pump and divider (commit b5c6e37) the slowest step was 15 to 0 at ss, -40 C, 2.99 us; 0 to 15 took 1.70 us at ss and 2.04 us at ff, 105 C, 1.62 V (doc/design_notes.rst). The pump and the divider have changed since, and the longer divider resistors slow a step toward 0 V, so the step times must be taken again before the waits are set.
+     - partly
    * - L8
      - margin
      - Ripple at ss, code 0 was 28.2 mV against 30 mV.
      - Two more well capacitors (12.6 pF in all) and the new stroke timing.
-     - settle: ripple 13.5 to 18.4 mV at every corner and both codes in the CI run of commit 9e4f4b5.
+     - settle: ripple 9.2 to 14.1 mV at every corner and both codes on the cross-coupled pump with the longer divider resistors (commit 0d95a06).
      - yes
    * - L9
      - margin
@@ -199,7 +199,7 @@ The landed netlists were read block by block, and the short benches were run at 
    * - L10
      - margin
      - CI took 83 minutes before the drawn column, the model and the logic.
-     - The macro decks start without an operating point, bypass quiet devices and read standby over 0.6 us; saoff steps at 50 ps; settle at a 0.5 ns step bound and ends 3.3 us after release.
+     - The macro decks start without an operating point, bypass quiet devices and read standby over 0.6 us; saoff steps at 50 ps; settle solves with KLU at a 1 ns step bound, ends 3.3 us after release and loads the well with the array's junctions as two devices instead of an extracted column; the drawn column's sign-off runs beside the macro's.
      - .ci/run prints its wall time and each run's CPU time. The CI run of commit 9e4f4b5 took 285 CPU-minutes and 76.5 minutes with four workers beside other simulations; five workers on an idle machine are estimated at 60 to 65 minutes, so CI time stays in the pending list.
      - yes
    * - L11
