@@ -193,15 +193,15 @@ set periphery_rows {
     {dout_n {
         {ptap vss}
         {fet san nfet 0.42 0.15 sa vss sa_low}
-        {fet resetn1 nfet 1.5 0.15 sa_low vss resetm}
-        {fet resetn0 nfet 1.5 0.15 sae resetm reset_b}
-        {fet databn1 nfet 1.5 0.15 data vss databm}
-        {fet databn0 nfet 1.5 0.15 reset_b databm data_b}
-        {fet outn nfet 1.3 0.15 data_b vss dout}
-        {fet datan0 nfet 1.5 0.15 set_b data datam}
-        {fet datan1 nfet 1.5 0.15 data_b datam vss}
-        {fet setn0 nfet 1.5 0.15 sae set_b setm}
-        {fet setn1 nfet 1.5 0.15 sab_low setm vss}
+        {fet resetn1 nfet 0.84 0.15 sa_low vss resetm}
+        {fet resetn0 nfet 0.84 0.15 sae resetm reset_b}
+        {fet databn1 nfet 0.84 0.15 data vss databm}
+        {fet databn0 nfet 0.84 0.15 reset_b databm data_b}
+        {fet outn nfet 0.65 0.15 data_b vss dout}
+        {fet datan0 nfet 0.84 0.15 set_b data datam}
+        {fet datan1 nfet 0.84 0.15 data_b datam vss}
+        {fet setn0 nfet 0.84 0.15 sae set_b setm}
+        {fet setn1 nfet 0.84 0.15 sab_low setm vss}
         {fet sabn nfet 0.42 0.15 sab sab_low vss}
         {ptap vss}}}
     {dout_p {
@@ -209,11 +209,11 @@ set periphery_rows {
         {fet sap pfet 0.42 0.15 sa vdd sa_low}
         {fet resetp1 pfet 0.42 0.15 sa_low vdd reset_b}
         {fet resetp0 pfet 0.42 0.15 sae vdd reset_b}
-        {fet databp1 pfet 1.5 0.15 data vdd data_b}
-        {fet databp0 pfet 1.5 0.15 reset_b vdd data_b}
-        {fet outp pfet 2.6 0.15 data_b vdd dout}
-        {fet datap0 pfet 1.5 0.15 set_b data vdd}
-        {fet datap1 pfet 1.5 0.15 data_b data vdd}
+        {fet databp1 pfet 0.84 0.15 data vdd data_b}
+        {fet databp0 pfet 0.84 0.15 reset_b vdd data_b}
+        {fet outp pfet 1.3 0.15 data_b vdd dout}
+        {fet datap0 pfet 0.84 0.15 set_b data vdd}
+        {fet datap1 pfet 0.84 0.15 data_b data vdd}
         {fet setp0 pfet 0.42 0.15 sae set_b vdd}
         {fet setp1 pfet 0.42 0.15 sab_low set_b vdd}
         {fet sabp pfet 0.42 0.15 sab sab_low vdd}
