@@ -325,6 +325,9 @@ Settle load carried half the drawn cell junctions
 Well slow to settle with the divider resistors low
     At ss, -40 C, 1.62 V with resistors and capacitors at their low corner (a crossing) the well reached the code 15 band 3.26 us after the release, past the 3 us of the settle row (``signoff sim benches/crossings.toml settle --corner ss_rc_low --at code=15``, commit cbf53c0). At -0.6 V the divider draws about 2 uA from vref into the well, half of what the pump delivers at ss, and it draws more as the resistors fall while the flying capacitors shrink with them. The unit resistor is now 23.8 um long (25 kohm) instead of 15.86 um (16.7 kohm), in the divider and in the comparator's reference leg, so the divider takes two thirds of the current and the leg ratios stay as they were. The same case now settles in 2.32 us. At the five sign-off corners and both codes the settle time is 0.12 to 1.92 us (fs, code 15), the ripple 9.2 to 14.1 mV, the forward bias 0.147 to 0.185 V, and the largest 1.8 V device voltage is unchanged (2.076 V at sf), from ``signoff sim signoff/grudge_well.toml settle --corner C --at code=N`` on the schematic with the new divider (commit 0d95a06).
 
+Widened output latch raised the extracted hold leakage at fs
+    The wider output latch of commit 1ca5f31 (gw_dout and the drawn column) failed the hold-leakage row in the CI run of commit 6ee95a2: at fs, 105 C the ratio was 0.463 against one third, because the leak bench's periphery share of I(vdda) rose from about 0.6 nA to 3.16 nA at 0 V and 4.37 nA at -0.6 V on the extracted column. The schematic of the same commit gave 0.274, and the extracted column with that commit reverted gave 0.279 (``signoff sim signoff/grudge_well.toml leak --corner fs --at temp=105``, with ``--schematic`` for the first). The leak bench lets the output latches start from its operating point, and a latch left between its states there is the likely path, but the cause was not found in the time left. The widening is reverted, so clock fall to dout is again over its 1.2 ns budget at ss, while the control and row-driver changes of the same work stay.
+
 Crossings
 ---------
 

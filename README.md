@@ -36,7 +36,7 @@ Figures come from one `.ci/run` on a clean clone of commit 9e4f4b5 (2026-12-21),
 | read_current_ratio | at least 0.75 | 0.864 | ss | schematic cell |
 | bitline_differential | at least 120 mV | 1648 mV | ss, 105 C | extracted column |
 | sense_offset_sigma | at most 15 mV | 10.47 mV | ff, 30 seeds | extracted column |
-| read_access | at most 14 ns | 11.22 ns | ss | extracted column |
+| read_access | at most 14 ns | 12.22 ns | ss | extracted column |
 | well_settle_time | at most 3 us | 2.28 us | fs, code 15 | schematic, drawn cell junctions as load |
 | well_ripple | at most 30 mV | 24.4 mV | fs, code 15 | schematic, drawn cell junctions as load |
 | standby_current | at most 40 uA | 28.0 uA | tt | extracted column |
@@ -48,7 +48,7 @@ Figures come from one `.ci/run` on a clean clone of commit 9e4f4b5 (2026-12-21),
 
 The drawn column passes DRC (KLayout deck and Magic's full rules) and LVS, and the planted open deep n-well is caught by LVS. It is 32.4 by 156.2 um (5,068 um2). Open items, with their reasons and best figures, are listed in `signoff/pending`, and CI prints that list. The pump's forward-bias and 1.8 V device-voltage bounds are among them: settle prints 0.28 to 0.52 V of junction forward bias against 0.3 V and 1.84 to 2.31 V against 1.98 V.
 
-Read access splits into the 10 ns high phase of the clock and 1.17 ns from clock fall to the slowest output at ss (0.70 ns of it to sae), within the 1.2 ns stage budget. The well stays within +11.9 mV and -11.1 mV of its target once settled, against the 25 mV settling band. Standby current splits into 26.0 uA from vdd, 2.0 uA from vref (the divider) and 0.02 uA from vdda.
+Read access splits into the 10 ns high phase of the clock and the path from clock fall to the slowest output, which is over its 1.2 ns stage budget at ss (signoff/pending). The well stays within +11.9 mV and -11.1 mV of its target once settled, against the 25 mV settling band. Standby current splits into 26.0 uA from vdd, 2.0 uA from vref (the divider) and 0.02 uA from vdda.
 
 A whole `signoff run signoff/grudge_well.toml` is about 270 CPU-minutes of simulation in that run: 110 for the five function runs, 107 for the ten settle runs, and the rest under 20 each. Each whole-macro run holds about 3.9 GB, so the Makefile runs five at once. That CI run used four workers beside four other simulations for most of its length and took 76.5 minutes of wall time; on an otherwise idle 8-core machine with five workers the sign-off is estimated at 60 to 65 minutes.
 
