@@ -200,7 +200,7 @@ The landed netlists were read block by block, and the short benches were run at 
      - margin
      - CI took 83 minutes before the drawn column, the model and the logic.
      - The macro decks start without an operating point, bypass quiet devices and read standby over 0.6 us; saoff steps at 50 ps; settle solves with KLU at a 1 ns step bound, ends 3.3 us after release and loads the well with the array's junctions as two devices instead of an extracted column; the drawn column's sign-off runs beside the macro's.
-     - .ci/run prints its wall time and each run's CPU time. The CI run of commit 9e4f4b5 took 285 CPU-minutes and 76.5 minutes with four workers beside other simulations; five workers on an idle machine are estimated at 60 to 65 minutes, so CI time stays in the pending list.
+     - .ci/run prints its wall time and each run's CPU time. The CI run of commit d167ba4 took 52 min 38 s with five workers, about 230 CPU-minutes of simulation (function 123, settle 44).
      - yes
    * - L11
      - low

@@ -26,31 +26,32 @@ Every block is hand-written SPICE on the SKY130 kit and simulated in ngspice. Th
 
 ## Results
 
-Figures come from one `.ci/run` on a clean clone of commit 9e4f4b5 (2026-12-21), except the two well rows. The pump has been rebuilt since then, and those two rows come from `signoff sim signoff/grudge_well.toml settle` at every corner and codes 0 and 15 on commit 04ae28b. Of the rows that hold the whole macro, only function at tt has been run on the rebuilt pump (512 bits, commit 8d832e5). Commit 1ca5f31 then changed the clock-fall path in gw_ctrl, the row drivers and the column's output latch, and read_access and standby_current give that commit's figures from `signoff sim` by hand (doc/design_notes.rst). The bit column is the extracted layout in every row that holds it (function, hold leakage, bitline differential, sense offset, read access, and standby). Every other block is simulated from its schematic with estimated junction areas and wire loads, so signoff labels the rows "schematic". Each figure is the worst over the corners that the row names, with the dose model at its higher level (edge threshold lowered by 200 mV).
+Figures come from one `.ci/run` on a clean clone of commit d167ba4 (2026-12-21, 52 min 38 s). The bit column is the extracted layout in every row that holds it (function, hold leakage, bitline differential, sense offset, read access and standby). The well rows load the bias block with the drawn junctions of the whole array. Every other block is simulated from its schematic with estimated junction areas and wire loads, so signoff labels the rows "schematic". Each figure is the worst over the corners that the row names, with the dose model at its higher level (edge threshold lowered by 200 mV).
 
 | Row | Limit | Figure | Worst corner | From |
 |---|---|---|---|---|
 | function_typical | 512 bits | 512 bits | tt | extracted column |
 | function | 512 bits | 512 bits | every corner | extracted column |
-| hold_leakage_ratio | at most 0.3333 | 0.287 | fs, 105 C | extracted column |
+| hold_leakage_ratio | at most 0.3333 | 0.279 | fs, 105 C | extracted column |
 | read_current_ratio | at least 0.75 | 0.864 | ss | schematic cell |
-| bitline_differential | at least 120 mV | 1648 mV | ss, 105 C | extracted column |
-| sense_offset_sigma | at most 15 mV | 10.47 mV | ff, 30 seeds | extracted column |
-| read_access | at most 14 ns | 12.22 ns | ss | extracted column |
-| well_settle_time | at most 3 us | 2.28 us | fs, code 15 | schematic, drawn cell junctions as load |
-| well_ripple | at most 30 mV | 24.4 mV | fs, code 15 | schematic, drawn cell junctions as load |
-| standby_current | at most 40 uA | 28.0 uA | tt | extracted column |
+| bitline_differential | at least 120 mV | 1649 mV | ss, 105 C | extracted column |
+| sense_offset_sigma | at most 15 mV | 10.24 mV | ff, 30 seeds | extracted column |
+| read_access | at most 14 ns | 11.37 ns | ss | extracted column |
+| well_settle_time | at most 3 us | 1.92 us | fs, code 15 | schematic, drawn cell junctions as load |
+| well_ripple | at most 30 mV | 14.1 mV | sf, code 0 | schematic, drawn cell junctions as load |
+| standby_current | at most 40 uA | 29.2 uA | tt | extracted column |
 | shifter_flip (project row) | at most 3 ns | 1.90 ns | ss, 105 C, 1.62 V, well at 0 V | schematic |
+| pump_forward_bias (project row) | at most 0.3 V | 0.188 V | ss, code 0 | schematic |
 | column_bitline_differential (drawn column) | at least 120 mV | 1648 mV | ss, 105 C | extracted |
 | model_droop_agreement | at most 20% | not built | | model |
 | calibration_yield (stretch) | at least 90% | not built | | model |
 | logic_bench, logic_reset, flow rows | 0 failures, no negative slack | not built | | logic |
 
-The drawn column passes DRC (KLayout deck and Magic's full rules) and LVS, and the planted open deep n-well is caught by LVS. It is 32.4 by 156.2 um (5,068 um2). Open items, with their reasons and best figures, are listed in `signoff/pending`, and CI prints that list. The pump's forward-bias and 1.8 V device-voltage bounds are among them: settle prints 0.28 to 0.52 V of junction forward bias against 0.3 V and 1.84 to 2.31 V against 1.98 V.
+The drawn column passes DRC (KLayout deck and Magic's full rules) and LVS, and the planted open deep n-well is caught by LVS. It is 32.4 by 154.3 um (5,004 um2). Open items, with their reasons and best figures, are listed in `signoff/pending`, and CI prints that list. The 1.8 V device-voltage bound is among them: settle prints 1.82 to 1.92 V at tt, ss and fs and 2.07 to 2.08 V at ff and sf against 1.98 V.
 
-Read access splits into the 10 ns high phase of the clock and the path from clock fall to the slowest output, which is over its 1.2 ns stage budget at ss (signoff/pending). The well stays within +11.9 mV and -11.1 mV of its target once settled, against the 25 mV settling band. Standby current splits into 26.0 uA from vdd, 2.0 uA from vref (the divider) and 0.02 uA from vdda.
+Read access splits into the 10 ns high phase of the clock and 1.31 ns from clock fall to the slowest output at ss (0.69 ns of it to sae), which is over the plan's 1.2 ns stage budget (signoff/pending). The well stays within +10.0 mV and -9.7 mV of its target once settled, against the 25 mV settling band. Standby current splits into 28.1 uA from vdd, 1.26 uA from vref (the divider) and under 0.2 uA from vdda.
 
-A whole `signoff run signoff/grudge_well.toml` is about 270 CPU-minutes of simulation in that run: 110 for the five function runs, 107 for the ten settle runs, and the rest under 20 each. Each whole-macro run holds about 3.9 GB, so the Makefile runs five at once. That CI run used four workers beside four other simulations for most of its length and took 76.5 minutes of wall time; on an otherwise idle 8-core machine with five workers the sign-off is estimated at 60 to 65 minutes.
+A whole `signoff run signoff/grudge_well.toml` is about 230 CPU-minutes of simulation in that run: 123 for the five function runs, 44 for the ten settle runs, and 16 or less for each other bench. Each whole-macro run holds about 3.9 GB, so the Makefile runs five at once. That CI run used four workers beside four other simulations for most of its length and took 76.5 minutes of wall time; on an otherwise idle 8-core machine with five workers the sign-off is estimated at 60 to 65 minutes.
 
 ## Commands
 
