@@ -16,9 +16,10 @@ xpump_idle xmacro.xbias.xpump.drive xmacro.xbias.xpump.drive_b
 + xmacro.xbias.xpump.out_gate_a xmacro.xbias.xpump.out_gate_b xmacro.xbias.xpump.fly_a xmacro.xbias.xpump.fly_b
 + gw_pump_idle well=-0.6
 
-* Supplies, reference and bitlines start at their levels.
+* Supplies, reference and bitlines start at their levels, and the well at its code-15 target.
 * The decks start without an operating point, and a supply stepping up from 0 V at the first point would couple
 * the column's deep n-well junction, about 2.4 pF in all, into the well and lift it by 0.35 V.
+.ic v(vpw)=-0.6
 .ic v(vdd)={vdd}
 .ic v(vdda)={vdd}
 .ic v(vref)={vref}

@@ -5,9 +5,9 @@
 .param target={-0.1-code*0.0333}
 .param enable=15n
 
-* integrate with Gear
+* integrate with Gear on the sparse solver
 * With the trapezoidal rule the kit-cell pins rang at successive time points (+0.11, -0.05, +0.03 V after a flop edge), which the device bound read as overshoot.
-.option method=gear
+.option method=gear klu
 
 * supplies and reference
 vvss vss 0 0
@@ -73,9 +73,6 @@ xpump_idle xbias.xpump.drive xbias.xpump.drive_b
 cwell_array vpw vdd 0.256p ; 1024 um2 and 131 um of edge
 xjunction_high vdda vss vdda vpw sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=77.95 pd=834.6 as=77.95 ps=834.6 ; high storage node and both bitline contacts, 0.609 um2 and 6.52 um a cell
 xjunction_low vss vss vss vpw sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=109.1 pd=1049.6 as=109.1 ps=1049.6 ; low storage node and both pull-down sources, 0.853 um2 and 8.20 um a cell
-
-* sparse solver
-.option klu
 
 * save only what is measured
 * The device bound include saves every net it reads.

@@ -4,8 +4,7 @@
 .include standby_stimulus.spice
 .include dose_macro.spice
 
-* well at its code-15 target
-.ic v(vpw)=-0.6
+* clamp released, well at its code-15 target
 .include macro_released.spice
 
 .option klu bypass=1
