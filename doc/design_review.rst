@@ -221,6 +221,8 @@ The landed netlists were read block by block, and the short benches were run at 
      - settle; tests/test_settle_bench.py.
      - yes
 
+After the fixes, iread, leak, saoff, access, settle and droop were run again at the crossings (``make crossings`` and ``benches/crossings.toml``), and read disturb and write with 30 mismatch seeds at both well levels (``make cellmargin``). The tables and runs are in doc/design_notes.rst under Crossings. The one miss, settle at ss, -40 C, 1.62 V with resistors and capacitors low, was fixed with longer divider resistors. droop gave no code at that corner, and signoff/pending lists it under droop_abstol.
+
 Review of the changed plan
 --------------------------
 
