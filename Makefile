@@ -71,7 +71,7 @@ cellmargin:
 # generated bench files
 STIMULI = $(foreach bench,func bldiff access standby,benches/$(bench)_stimulus.spice)
 
-OVERLAYS = $(foreach bench,macro iread leak leak_probe droop droop_cells pumped colread,benches/dose_$(bench).spice)
+OVERLAYS = $(foreach bench,macro iread leak leak_probe droop droop_cells pumped colread curves calibrate,benches/dose_$(bench).spice)
 
 BOUNDS = benches/bound_settle.spice
 
@@ -102,6 +102,16 @@ benches/dose_colread.spice: tools/dose_overlay.py cells/gw_bitcell.spice
 	$(PYTHON) tools/dose_overlay.py --out $@ --columns 1 --rows 16 --bl xcol.bl --blb xcol.blb --wl 'wl{row}' \
 		--q 'xcol.q{row}' --qb 'xcol.qb{row}' --vss vss --vpw vpw
 
+# the datasheet's hold and read cells
+benches/dose_curves.spice: tools/dose_overlay.py cells/gw_bitcell.spice
+	$(PYTHON) tools/dose_overlay.py --out $@ --columns 2 --rows 1 --tag curves --bl 'bl{col}' --blb 'blb{col}' --wl 'wl{col}' \
+		--q 'q{col}' --qb 'qb{col}' --vss vss --vpw well
+
+# the calibration benches' replica
+benches/dose_calibrate.spice: tools/dose_overlay.py cells/gw_bitcell.spice
+	$(PYTHON) tools/dose_overlay.py --out $@ --columns 1 --rows 16 --tag replica --bl xreplica.rbl --blb xreplica.rbl --wl vss \
+		--q 'xreplica.q{row}' --qb 'xreplica.qb{row}' --vss vss --vpw vpw
+
 # three replicas on the wells of codes 0, 7 and 15
 benches/dose_droop.spice: tools/dose_overlay.py cells/gw_bitcell.spice
 	$(PYTHON) tools/dose_overlay.py --out $@ --columns 3 --rows 16 $(DROOP_NETS)
@@ -116,6 +126,6 @@ benches/dose_pumped.spice: tools/dose_overlay.py cells/gw_bitcell.spice
 	$(PYTHON) tools/dose_overlay.py --out $@ --columns 2 --rows 16 $(DROOP_NETS)
 
 # 1.8 V device bound and pump junctions of the settle bench
-benches/bound_settle.spice: tools/device_bound.py benches/settle.sp $(wildcard cells/*.spice)
+benches/bound_settle.spice: tools/device_bound.py benches/settle.sp benches/ctrl_clock.spice $(wildcard cells/*.spice)
 	$(PYTHON) tools/device_bound.py --deck benches/settle.sp --instance xbias --instance xclock \
 		--forward xbias.xpump --forward xbias.xcmp --out $@

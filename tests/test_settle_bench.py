@@ -1,4 +1,4 @@
-# Settle bench against the cells it stands for
+# Clock part of the well benches against the cells it stands for
 import re
 from pathlib import Path
 
@@ -19,9 +19,9 @@ def instances(text, subckt):
 
 
 def test_clock_part_is_gw_ctrl():
-    print("compare the settle bench's clock part with gw_ctrl")
+    print("compare the well benches' clock part with gw_ctrl")
     ctrl_ports, ctrl = instances((ROOT / "cells" / "gw_ctrl.spice").read_text(), "gw_ctrl")
-    clock_ports, clock = instances((ROOT / "benches" / "settle.sp").read_text(), "gw_ctrl_clock")
+    clock_ports, clock = instances((ROOT / "benches" / "ctrl_clock.spice").read_text(), "gw_ctrl_clock")
     assert clock, "the clock part holds no instances"
 
     # every line is gw_ctrl's own, and every port is a gw_ctrl port of the same name
@@ -40,7 +40,7 @@ def test_clock_part_is_gw_ctrl():
 def test_clock_part_misses_a_driver(tmp_path):
     print("a clock part that drops one gw_ctrl line must not pass")
     ctrl_ports, ctrl = instances((ROOT / "cells" / "gw_ctrl.spice").read_text(), "gw_ctrl")
-    clock_ports, clock = instances((ROOT / "benches" / "settle.sp").read_text(), "gw_ctrl_clock")
+    clock_ports, clock = instances((ROOT / "benches" / "ctrl_clock.spice").read_text(), "gw_ctrl_clock")
     clock.pop("xclamp_en")
     inner = {net for words in clock.values() for net in words[1:-1]} - set(ctrl_ports)
     assert any(inner & set(words[1:-1]) for name, words in ctrl.items() if name not in clock)

@@ -242,7 +242,11 @@ def main(argv=None):
     cell_files = sorted(Path(args.cells).glob("*.spice"))
     if not cell_files:
         raise BoundError(f"no cell files in {args.cells}")
-    subcircuits = read_subcircuits(cell_files + [Path(args.deck)])
+    deck = Path(args.deck)
+    includes = [deck.parent / words[1] for words in map(str.split, logical_lines(deck.read_text()))
+                if words[0].lower() == ".include" and len(words) > 1]
+    includes = [path for path in includes if path.is_file() and path.resolve().parent != Path(args.cells).resolve()]
+    subcircuits = read_subcircuits(cell_files + includes + [deck])
     print(f"device_bound: {len(subcircuits)} subcircuits, {len(kit_pins)} kit cells")
 
     # flatten the named instances of the deck
