@@ -2,15 +2,15 @@
 # Calibration logic benches in Icarus
 set -euo pipefail
 
-root=$(pwd)
-out=${SIGNOFF_DIR:-$root/build/rtl}
-mkdir -p "$out"
-design=$root/logic/gw_cal.sv
-
 for tool in iverilog vvp; do
   command -v "$tool" > /dev/null || { echo "error: $tool is not on PATH"; exit 1; }
 done
+
+root=$(pwd)
+out=${SIGNOFF_DIR:-$root/build/rtl}
+design=$root/logic/gw_cal.sv
 [ -s "$design" ] || { echo "error: $design is missing or empty"; exit 1; }
+mkdir -p "$out"
 
 # compile and run one bench, keeping its log
 run_bench() {

@@ -379,14 +379,21 @@ module gw_cal_tb;
   // drop the clamp or cal_en in a chosen place, and expect a clean restart
   task automatic disturbed_case(input string name, input int passing, input int window, input bit in_window,
                                 input string how);
+    int waited;
     begin_case(name, passing, 1'b1, 1'b1);
-    wait (windows == window);
+    waited = 0;
+    while (windows < window && waited < DONE_TIMEOUT_CYCLES) begin
+      @(posedge clk);
+      waited++;
+    end
+    if (windows != window) begin
+      fail($sformatf("window %0d never came, so %s was not dropped", window, how));
+      return;
+    end
     if (in_window)
       cycles(20);
-    else begin
-      wait (replica_sample === 1'b1);
-      wait (replica_sample === 1'b0);
-    end
+    else
+      cycles(dut.WINDOW_CYCLES + 3);
     cycles(5);
     @(negedge clk);
     if (how == "bias_en")
@@ -499,7 +506,7 @@ module gw_cal_tb;
     #(PERIOD_NS * 100000);
     fail("bench did not finish within 100000 cycles");
     $display("failures = %0d", failures);
-    $fatal(1, "time-out");
+    $finish;
   end
 
 endmodule
