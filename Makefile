@@ -11,7 +11,7 @@ REPLICA_NETS = --columns 1 --rows 16 --tag replica --bl 'xmacro.xreplica.rbl' --
 DROOP_NETS = --tag replica --q 'xreplica{col}.q{row}' --qb 'xreplica{col}.qb{row}' --bl 'xreplica{col}.rbl' \
 	--blb 'xreplica{col}.rbl' --wl vss --vss vss --vpw 'vpw{col}'
 
-.PHONY: all func check test signoff generated layout extract powerup crossings cellmargin
+.PHONY: all func check test signoff generated layout extract powerup crossings cellmargin rtl
 
 all: func
 
@@ -34,6 +34,10 @@ extract: layout
 
 doc/gw_bitcol.png: build/layout/gw_bitcol.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py build/layout/gw_bitcol.gds $@
+
+# calibration logic benches in Icarus
+rtl:
+	bash logic/run_rtl.sh
 
 # tests, then the whole sign-off
 check: test signoff

@@ -1,4 +1,6 @@
 // Well-bias calibration search
+// Every wait must be at least 3 cycles and the window at least 2, or the precharge and the sample
+// edges fall outside them.
 module gw_cal #(
   parameter int WAIT_CYCLES_1 = 50,
   parameter int WAIT_CYCLES_2 = 40,
@@ -70,8 +72,8 @@ module gw_cal #(
   assign state_clock = clk & run_latched;
 
   // pick the next trial code
-  // Trial t tests the bit whose lower bits are all ones. A leaky replica keeps that bit set, and the
-  // bit below it is cleared for the next trial.
+  // Trial t tests code bit 3 - t at 0 with every lower bit at 1. A leaky replica sets that bit, and
+  // the bit below it is cleared for the next trial.
   assign trial_bit = 4'b1000 >> trial;
 
   always_comb begin

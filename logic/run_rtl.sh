@@ -7,7 +7,7 @@ for tool in iverilog vvp; do
 done
 
 root=$(pwd)
-out=${SIGNOFF_DIR:-$root/build/rtl}
+out=${SIGNOFF_DIR:-$root/build/logic}
 design=$root/logic/gw_cal.sv
 [ -s "$design" ] || { echo "error: $design is missing or empty"; exit 1; }
 mkdir -p "$out"

@@ -9,11 +9,11 @@ module gw_cal_tb;
   localparam int NEVER = 16;
   localparam int DONE_TIMEOUT_CYCLES = 2000;
 
-  // Well slew rates from the plan: the pump moves the well about 0.6 V in 1.7 us at ss, and an
-  // upward step is lifted only by the divider's 2 uA (about 0.2 V/us). Both are parameters so that
-  // the bench can follow measured code steps.
-  parameter real PUMP_MV_PER_NS = 0.35;
-  parameter real LIFT_MV_PER_NS = 0.2;
+  // Well slew rates of the slowest code steps measured on the first pump (codestep, 0 to 15 in
+  // 2.04 us at ff 105 C 1.62 V, 15 to 0 in 2.99 us at ss -40 C 1.62 V). Override them with -P when
+  // the step times are taken again.
+  parameter real PUMP_MV_PER_NS = 0.245;
+  parameter real LIFT_MV_PER_NS = 0.167;
 
   // drive and observe
   logic clk = 1'b0;
@@ -51,7 +51,7 @@ module gw_cal_tb;
   always @(clamp_flop)
     clamp_rel <= #(CLAMP_DELAY_NS) clamp_flop;
 
-  // case settings and results
+  // keep case settings and results
   string case_name = "none";
   int pass_code;
   logic reference_resolves;
@@ -262,7 +262,7 @@ module gw_cal_tb;
     if (holding)
       state_clock_edges++;
 
-  // reference search
+  // plan the trial codes of a case
   task automatic plan_trials(input int passing);
     logic [3:0] trial_code;
     trial_code = 4'd7;
@@ -343,7 +343,7 @@ module gw_cal_tb;
   endtask
 
   // hold the result while the inputs move
-  // The clamp releases and closes again, and both decisions change; nothing may follow.
+  // The clamp closes and releases again and both decisions change, and no output may follow.
   task automatic check_hold;
     toggles = 0;
     state_clock_edges = 0;
