@@ -328,6 +328,12 @@ Well slow to settle with the divider resistors low
 Widened output latch raised the extracted hold leakage at fs
     The wider output latch of commit 1ca5f31 (gw_dout and the drawn column) failed the hold-leakage row in the CI run of commit 6ee95a2: at fs, 105 C the ratio was 0.463 against one third, because the leak bench's periphery share of I(vdda) rose from about 0.6 nA to 3.16 nA at 0 V and 4.37 nA at -0.6 V on the extracted column. The schematic of the same commit gave 0.274, and the extracted column with that commit reverted gave 0.279 (``signoff sim signoff/grudge_well.toml leak --corner fs --at temp=105``, with ``--schematic`` for the first). The leak bench lets the output latches start from its operating point, and a latch left between its states there is the likely path, but the cause was not found in the time left. The widening is reverted, so clock fall to dout is again over its 1.2 ns budget at ss, while the control and row-driver changes of the same work stay.
 
+gw_cal left the replica lines floating after done
+    The first cut of gw_cal left replica_pre_b high after its last window, so the replica lines floated after done while every other replica control was low. The testbench's check of the controls at done failed in every case. The last decision now also clears replica_pre_b, so the lines are held at their precharge level after done, as in reset and idle.
+
+Calibration bench hung under the planted search fault
+    With the wrong-trial-bit patch applied, the testbench waited without a bound for a fifth window that the faulty search never opened. Its time-out then stopped the simulator with an error, and signoff reported logic_bench as giving no value instead of failing, which does not count as catching the fault. Every wait in the testbench is now bounded by a cycle count and counts a failure when it runs out, so the faulty design gives 175 failures (``signoff run signoff/grudge_well.toml --only spec --items logic_bench`` in a patched copy of commit a4bee7a).
+
 Crossings
 ---------
 

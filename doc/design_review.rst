@@ -44,8 +44,8 @@ Findings
      - medium
      - A search that tests codes 8, 4 or 12 and so on never tests code 0, so a cold chip is held at code 1, and the search takes 6.9 us.
      - Trials test codes whose lower bits are all ones (7, then 3 or 11, and so on), so four trials resolve 0 to 15.
-     - rtl bench with replicas that pass from every code; the calibration logic is not built yet.
-     - no
+     - rtl bench (logic/tb/gw_cal_tb.sv) with replicas that pass from each code 0 to 15 and never: every code ends where it passes, four trials take 329 cycles (6.58 us) and the fifth window 391 (7.82 us), from the RTL in Icarus.
+     - yes
    * - R6
      - medium
      - With rst_n and bias_en high and no clock yet, the divider lifts an unpumped well by 0.13 to 0.19 V/us into forward bias.
@@ -106,8 +106,8 @@ Calibration and sequencing cases
      - high
      - With cal_en high and bias_en low the search runs on a clamped well, every trial is leaky, and cal_fail rises falsely at code 15.
      - The search starts only once the clamp-release flop is set, and restarts if it clears before done.
-     - rtl bench with both bias_en sequences; the calibration logic is not built yet.
-     - no
+     - rtl bench with bias_en falling in a wait, in a window and in the fifth window: the search restarts and ends at the right code, from the RTL in Icarus.
+     - yes
    * - C3
      - medium
      - RBL has 16 access drains in the well but RREF has none, so pump ripple moves RBL alone by about 2 mV against a reference droop of 3.6 mV.
@@ -124,8 +124,8 @@ Calibration and sequencing cases
      - medium
      - If the comparator strobe and the logic's capture share one edge, each trial reads the previous decision.
      - gw_dcmp decides on the strobe's rise, within 0.31 to 1.19 ns in the droop runs at tt, ss and ff, and the logic captures leaky one clk later.
-     - One trial of the calibration logic with the transistor replica; the calibration logic is not built yet.
-     - no
+     - The rtl bench gives its replica model a 1.2 ns decision delay and starts each latch on the wrong decision, so a capture on the strobe edge fails. One trial of gw_cal with the transistor replica has not been run.
+     - partly
 
 Review of the first landed circuit
 ----------------------------------
