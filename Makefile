@@ -11,7 +11,7 @@ REPLICA_NETS = --columns 1 --rows 16 --tag replica --bl 'xmacro.xreplica.rbl' --
 DROOP_NETS = --tag replica --q 'xreplica{col}.q{row}' --qb 'xreplica{col}.qb{row}' --bl 'xreplica{col}.rbl' \
 	--blb 'xreplica{col}.rbl' --wl vss --vss vss --vpw 'vpw{col}'
 
-.PHONY: all func check test signoff generated layout extract powerup crossings cellmargin
+.PHONY: all func check test signoff generated layout extract powerup crossings cellmargin flow cal_netlist
 
 all: func
 
@@ -75,7 +75,21 @@ OVERLAYS = $(foreach bench,macro iread leak leak_probe droop droop_cells pumped 
 
 BOUNDS = benches/bound_settle.spice
 
-generated: $(STIMULI) $(OVERLAYS) $(BOUNDS)
+generated: $(STIMULI) $(OVERLAYS) $(BOUNDS) cells/gw_cal.spice
+
+# stock flow on the calibration logic, and its routed netlist taken into cells/
+CAL_PORTS = clk rst_n cal_en clamp_rel leaky resolved code0 code1 code2 code3 done cal_fail \
+	replica_pre_b replica_enable replica_sample replica_strobe vdd vss
+
+flow:
+	bash flow/run_flow.sh
+
+cal_netlist:
+	cp build/flow/gw_cal.v cells/gw_cal.v
+	$(MAKE) cells/gw_cal.spice
+
+cells/gw_cal.spice: cells/gw_cal.v tools/verilog_to_spice.py
+	$(PYTHON) tools/verilog_to_spice.py --verilog cells/gw_cal.v --out $@ --ports '$(CAL_PORTS)'
 
 benches/%_stimulus.spice: tools/macro_stimulus.py
 	$(PYTHON) tools/macro_stimulus.py --bench $* --out $@

@@ -66,7 +66,8 @@ if [ -f cells/gw_cal.spice ] && diff -q <(grep -v '^\*' cells/gw_cal.spice) <(gr
 else
     echo "run_flow: cells/gw_cal.spice differs from this run's netlist (make cal_netlist takes it)"
 fi
-echo "run_flow: CPU time of the script and its tools: $(times | tail -1)"
+times > "$work/times.txt"
+echo "run_flow: CPU time of the tools, user and system: $(tail -1 "$work/times.txt")"
 
 # gather the figures
 "$python" flow/flow_figures.py --route-json "$logs/5_2_route.json" --route-log "$logs/5_2_route.log" \

@@ -36,3 +36,14 @@ def test_committed_file_is_regenerated_unchanged(tmp_path, target):
     rebuilt = shadow / target
     assert rebuilt.exists(), f"no Makefile recipe writes {target}"
     assert body(rebuilt.read_text()) == body((ROOT / "benches" / target).read_text())
+
+
+def test_logic_netlist_is_regenerated_unchanged(tmp_path):
+    print("regenerate cells/gw_cal.spice from cells/gw_cal.v")
+    commands = [command for command in make_commands() if "--out cells/gw_cal.spice" in command]
+    assert commands, "no Makefile recipe writes cells/gw_cal.spice"
+    rebuilt = tmp_path / "gw_cal.spice"
+    for command in commands:
+        subprocess.run(command.replace("--out cells/gw_cal.spice", f"--out {rebuilt}"), shell=True, cwd=ROOT,
+                       check=True, capture_output=True)
+    assert body(rebuilt.read_text()) == body((ROOT / "cells" / "gw_cal.spice").read_text())
