@@ -79,7 +79,7 @@ OVERLAYS = $(foreach bench,macro iread leak leak_probe droop droop_cells pumped 
 
 BOUNDS = benches/bound_settle.spice
 
-generated: $(STIMULI) $(OVERLAYS) $(BOUNDS) cells/gw_cal.spice
+generated: $(STIMULI) $(OVERLAYS) $(BOUNDS) cells/gw_cal.spice benches/cal_done.spice
 
 # stock flow on the calibration logic, and its routed netlist taken into cells/
 CAL_PORTS = clk rst_n cal_en clamp_rel leaky resolved code0 code1 code2 code3 done cal_fail \
@@ -94,6 +94,10 @@ cal_netlist:
 
 cells/gw_cal.spice: cells/gw_cal.v tools/verilog_to_spice.py
 	$(PYTHON) tools/verilog_to_spice.py --verilog cells/gw_cal.v --out $@ --ports '$(CAL_PORTS)'
+
+# gw_cal in its done state, from a gate-level run of the routed netlist
+benches/cal_done.spice: tools/cal_state.py tools/verilog_to_spice.py cells/gw_cal.v
+	$(PYTHON) tools/cal_state.py --verilog cells/gw_cal.v --prefix xmacro.xcal --out $@
 
 benches/%_stimulus.spice: tools/macro_stimulus.py
 	$(PYTHON) tools/macro_stimulus.py --bench $* --out $@

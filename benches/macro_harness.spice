@@ -8,8 +8,8 @@ vvref vref_source vss {vref}
 rvref vref_source vref 100
 
 * static pins: code at the pins, bias on, reset released
-.param code=15
-vcal_en cal_en_source vss 0
+.param code=15 cal_enable=0
+vcal_en cal_en_source vss {vdd*cal_enable}
 rcal_en cal_en_source cal_en 100
 vbias_en bias_en_source vss {vdd}
 rbias_en bias_en_source bias_en 100

@@ -4,11 +4,13 @@
 .include standby_stimulus.spice
 .include dose_macro.spice
 
-* clamp released, well at its code-15 target
+* clamp released, well at its code-15 target, calibration done
+* At 27 C the reference does not pass its trip in the first window, so a calibration ends at code 15.
 .include macro_released.spice
+.param cal_enable=1
 
 .option klu bypass=1
-.save v(vpw) i(vvdd) i(vvdda) i(vvref)
+.save v(vpw) i(vvdd) i(vvdda) i(vvref) v(done) v(code_out0) v(code_out1) v(code_out2) v(code_out3)
 
 .control
 set num_threads=1
@@ -27,6 +29,19 @@ meas tran i_vdd avg i(vvdd) from=200n to=800n
 meas tran i_vdda avg i(vvdda) from=200n to=800n
 meas tran i_vref avg i(vvref) from=200n to=800n
 meas tran vpw_mean avg v(vpw) from=200n to=800n
+
+* calibration stays done at code 15
+meas tran supply_level avg v(vdd) from=200n to=800n
+meas tran done_level min v(done) from=200n to=800n
+meas tran code_level0 min v(code_out0) from=200n to=800n
+meas tran code_level1 min v(code_out1) from=200n to=800n
+meas tran code_level2 min v(code_out2) from=200n to=800n
+meas tran code_level3 min v(code_out3) from=200n to=800n
+let high = 0.8*supply_level
+if done_level < high or code_level0 < high or code_level1 < high or code_level2 < high or code_level3 < high
+  echo "Error: calibration left its done state at code 15"
+  quit 1
+end
 let i_ua = -1e6 * (i_vdd + i_vdda + i_vref)
 let vdd_ua = -1e6 * i_vdd
 let vdda_ua = -1e6 * i_vdda

@@ -61,20 +61,12 @@ cwell_array vpw vdd 0.27p ; junction estimate, 272 cells of 2.5 by 1.6 um with t
 * well bias
 xbias clk phase code0 code1 code2 code3 clamp_rel vref vpw vdd vss gw_bias
 
-* replica, idle until the calibration logic exists
+* replica
 xreplica replica_pre_b replica_enable replica_sample replica_strobe leaky resolved vdda vdd vss vpw gw_replica
 
-* calibration inputs, flags and replica controls held low
-xtie_cal_code0 vss vss vdd vdd tie_cal_code0 cal_code0 sky130_fd_sc_hd__conb_1
-xtie_cal_code1 vss vss vdd vdd tie_cal_code1 cal_code1 sky130_fd_sc_hd__conb_1
-xtie_cal_code2 vss vss vdd vdd tie_cal_code2 cal_code2 sky130_fd_sc_hd__conb_1
-xtie_cal_code3 vss vss vdd vdd tie_cal_code3 cal_code3 sky130_fd_sc_hd__conb_1
-xtie_done vss vss vdd vdd tie_done done sky130_fd_sc_hd__conb_1
-xtie_cal_fail vss vss vdd vdd tie_cal_fail cal_fail sky130_fd_sc_hd__conb_1
-xtie_replica_pre_b vss vss vdd vdd tie_replica_pre_b replica_pre_b sky130_fd_sc_hd__conb_1
-xtie_replica_strobe vss vss vdd vdd tie_replica_strobe replica_strobe sky130_fd_sc_hd__conb_1
-xtie_replica_enable vss vss vdd vdd tie_replica_enable replica_enable sky130_fd_sc_hd__conb_1
-xtie_replica_sample vss vss vdd vdd tie_replica_sample replica_sample sky130_fd_sc_hd__conb_1
+* calibration logic, routed kit cells
+xcal clk rst_n cal_en clamp_rel leaky resolved cal_code0 cal_code1 cal_code2 cal_code3 done cal_fail
++ replica_pre_b replica_enable replica_sample replica_strobe vdd vss gw_cal
 
 * code readback
 xcode_out0 code0 vss vss vdd vdd code_out0 sky130_fd_sc_hd__buf_2

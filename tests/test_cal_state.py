@@ -1,0 +1,60 @@
+# Done-state initial conditions of the routed gw_cal
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import cal_state  # noqa: E402
+
+NETLIST = """module gw_cal (clk, q);
+ input clk;
+ output q;
+ wire d;
+ sky130_fd_sc_hd__dfrtp_1 \\code[3]$_DFFE_PN0P_ (.CLK(clk), .D(d), .RESET_B(clk), .Q(q));
+ sky130_fd_sc_hd__dfstp_1 \\code[0]$_DFFE_PN1P_ (.CLK(clk), .D(d), .SET_B(clk), .Q(d));
+endmodule
+"""
+
+
+def test_storage_nodes_follow_the_state():
+    print("a stored 1 and a stored 0 in a reset flop and a set flop")
+    cells = cal_state.state_cells(NETLIST)
+    lines = cal_state.initial_conditions(cells, {"code[3]$_DFFE_PN0P_": 1, "code[0]$_DFFE_PN1P_": 0}, "xmacro.xcal", "1.6")
+    assert lines[0] == (".ic v(xmacro.xcal.xcode_3___DFFE_PN0P_.a_1108_47#)=1.6"
+                        " v(xmacro.xcal.xcode_3___DFFE_PN0P_.a_1283_21#)=0")
+    assert lines[1] == (".ic v(xmacro.xcal.xcode_0___DFFE_PN1P_.a_1032_413#)=0"
+                        " v(xmacro.xcal.xcode_0___DFFE_PN1P_.a_1182_261#)=1.6"
+                        " v(xmacro.xcal.xcode_0___DFFE_PN1P_.a_1602_47#)=1.6")
+
+
+def test_unknown_state_cell_fails():
+    print("a flop whose storage nodes are not known")
+    with pytest.raises(cal_state.StateError):
+        cal_state.state_cells(NETLIST.replace("dfrtp_1", "dfxtp_1"))
+
+
+def test_unknown_or_missing_state_fails():
+    print("an X at done, a missing cell and a run that never ends")
+    with pytest.raises(cal_state.StateError):
+        cal_state.read_states("state a x\ncode = 15\ncal_fail = 0\n", ["a"])
+    with pytest.raises(cal_state.StateError):
+        cal_state.read_states("state a 1\ncode = 15\ncal_fail = 0\n", ["a", "b"])
+    with pytest.raises(cal_state.StateError):
+        cal_state.read_states("timeout\n", ["a"])
+
+
+def test_committed_done_state_is_regenerated_unchanged(tmp_path):
+    print("regenerate benches/cal_done.spice from the routed netlist")
+    assert shutil.which("iverilog"), "iverilog is not installed"
+    out = tmp_path / "cal_done.spice"
+    subprocess.run([sys.executable, "tools/cal_state.py", "--verilog", "cells/gw_cal.v", "--prefix", "xmacro.xcal",
+                    "--out", str(out)], cwd=ROOT, check=True, capture_output=True)
+    body = [line for line in out.read_text().splitlines() if not line.startswith("* python3 ")]
+    committed = [line for line in (ROOT / "benches" / "cal_done.spice").read_text().splitlines()
+                 if not line.startswith("* python3 ")]
+    assert body == committed
+    assert "ends at code 15, cal_fail 0" in out.read_text()
