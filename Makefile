@@ -71,7 +71,7 @@ cellmargin:
 # generated bench files
 STIMULI = $(foreach bench,func bldiff access standby,benches/$(bench)_stimulus.spice)
 
-OVERLAYS = $(foreach bench,macro iread leak leak_probe droop droop_cells pumped colread,benches/dose_$(bench).spice)
+OVERLAYS = $(foreach bench,macro iread leak leak_probe droop droop_cells pumped colread model_dosed model_read model_window,benches/dose_$(bench).spice)
 
 BOUNDS = benches/bound_settle.spice
 
@@ -114,6 +114,20 @@ benches/dose_droop_cells.spice: tools/dose_overlay.py cells/gw_bitcell.spice
 # two replicas: one on the pumped well, one on a held well
 benches/dose_pumped.spice: tools/dose_overlay.py cells/gw_bitcell.spice
 	$(PYTHON) tools/dose_overlay.py --out $@ --columns 2 --rows 16 $(DROOP_NETS)
+
+# the model's one-cell runs: a dosed cell in replica hold and a dosed cell being read
+benches/dose_model_dosed.spice: tools/dose_overlay.py cells/gw_bitcell.spice
+	$(PYTHON) tools/dose_overlay.py --out $@ --columns 1 --rows 1 --tag dosed --bl dosed_bl --blb dosed_blb --wl vss \
+		--q dosed_q --qb dosed_qb --vss dosed_vss --vpw dosed_vpw
+
+benches/dose_model_read.spice: tools/dose_overlay.py cells/gw_bitcell.spice
+	$(PYTHON) tools/dose_overlay.py --out $@ --columns 1 --rows 1 --tag read --bl read_bl --blb read_blb --wl vdd \
+		--q read_q --qb read_qb --vss vss --vpw read_vpw
+
+# the model's transistor window: one replica on a held well
+benches/dose_model_window.spice: tools/dose_overlay.py cells/gw_bitcell.spice
+	$(PYTHON) tools/dose_overlay.py --out $@ --columns 1 --rows 16 --tag replica --q 'xreplica.q{row}' --qb 'xreplica.qb{row}' \
+		--bl xreplica.rbl --blb xreplica.rbl --wl vss --vss vss --vpw vpw
 
 # 1.8 V device bound and pump junctions of the settle bench
 benches/bound_settle.spice: tools/device_bound.py benches/settle.sp $(wildcard cells/*.spice)
