@@ -283,19 +283,13 @@ def main(argv=None):
         report("model_rref_droop_mv", model_rref * 1e3)
 
         # compare with the transistor window
+        # The held line's charge decides first, because a floating window on a line that barely moves is slow
+        # to solve and gives no usable figure. Under 1 mV the figure is that charge over C_RBL, at two gmin.
         residue = 0.0
         if not args.sweep:
-            times, columns = window_run(runner, MAIN_GMIN, states)
-            sample, strobe = RELEASE + SAMPLE_DELAY, RELEASE + WINDOW
-            rbl = at(times, columns[:, 0], sample) - at(times, columns[:, 0], strobe)
-            rref = at(times, columns[:, 1], sample) - at(times, columns[:, 1], strobe)
-            gate = at(times, columns[:, 3] - columns[:, 4], strobe) - at(times, columns[:, 3] - columns[:, 4], sample)
-            residue = gate / gate_gain - (rbl - rref)
-            report("transistor_rbl_droop_mv", rbl * 1e3)
-            report("transistor_rref_droop_mv", rref * 1e3)
-            report("stored_residue_mv", residue * 1e3)
-            if abs(rbl) < COLD_DROOP:
-                # Under 1 mV the figure is the held line's charge over C_RBL, at two gmin to show it does not move.
+            held = held_current(runner, MAIN_GMIN) * DROOP_TIME / c_rbl
+            report("transistor_held_droop_mv", held * 1e3)
+            if abs(held) < COLD_DROOP:
                 print("model: rbl droops under 1 mV, so the figure is the integrated current of the held line", flush=True)
                 errors = {}
                 for gmin in (MAIN_GMIN, CHECK_GMIN):
@@ -308,6 +302,16 @@ def main(argv=None):
                     report(f"droop_error_pct_{tag}", errors[gmin])
                 report("droop_error_pct", errors[MAIN_GMIN])
             else:
+                times, columns = window_run(runner, MAIN_GMIN, states)
+                sample, strobe = RELEASE + SAMPLE_DELAY, RELEASE + WINDOW
+                rbl = at(times, columns[:, 0], sample) - at(times, columns[:, 0], strobe)
+                rref = at(times, columns[:, 1], sample) - at(times, columns[:, 1], strobe)
+                gates = columns[:, 3] - columns[:, 4]
+                gate = at(times, gates, strobe) - at(times, gates, sample)
+                residue = gate / gate_gain - (rbl - rref)
+                report("transistor_rbl_droop_mv", rbl * 1e3)
+                report("transistor_rref_droop_mv", rref * 1e3)
+                report("stored_residue_mv", residue * 1e3)
                 report("droop_error_pct", error_percent(model_rbl, rbl))
 
         # settle the well

@@ -18,10 +18,10 @@ vpre rpre_b 0 {vdd}
 vsample sample 0 {vdd}
 vstrobe strobe 0 0
 
-* replica with its lines held at vdda through 10 Gohm
+* replica with its lines held at vdda through 1 Mohm, which keeps them within a few millivolts at 105 C
 xreplica rpre_b enable sample strobe leaky resolved vdda vdd vss vpw gw_replica
-rhold_rbl vdda xreplica.rbl 10g
-rhold_rref vdda xreplica.rref 10g
+rhold_rbl vdda xreplica.rbl 1meg
+rhold_rref vdda xreplica.rref 1meg
 iprobe_rbl 0 xreplica.rbl dc 0 ac 1
 iprobe_rref 0 xreplica.rref dc 0 ac 0
 
