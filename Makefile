@@ -11,7 +11,7 @@ REPLICA_NETS = --columns 1 --rows 16 --tag replica --bl 'xmacro.xreplica.rbl' --
 DROOP_NETS = --tag replica --q 'xreplica{col}.q{row}' --qb 'xreplica{col}.qb{row}' --bl 'xreplica{col}.rbl' \
 	--blb 'xreplica{col}.rbl' --wl vss --vss vss --vpw 'vpw{col}'
 
-.PHONY: all func check test signoff generated layout extract powerup crossings cellmargin rtl flow cal_netlist
+.PHONY: all func check test signoff generated layout extract powerup crossings cellmargin rtl flow cal_netlist calibrate plots results
 
 all: func
 
@@ -55,6 +55,25 @@ signoff: layout
 	for config in $(filter-out signoff/grudge_well.toml %.limits.toml,$(wildcard signoff/*.toml)); do \
 		name=$$(basename $$config .toml); echo "signoff run $$config"; cat build/logs/signoff_$$name.log; \
 		[ "$$(cat build/logs/signoff_$$name.status)" = 0 ] || status=1; done; exit $$status
+
+# a whole calibration on transistors at three corners, 105 C, outside CI
+calibrate: generated
+	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt,ss,ff --at temp=105 -j 3 --out build/calibrate
+
+# the datasheet's plots; the well plot reads the ff code-step run of make powerup
+plots:
+	$(SIGNOFF) sim $(CONFIG) cell_curves --corner tt,ss,ff,sf,fs --at temp=105 -j 2 --out build/plots/cell_curves
+	$(PYTHON) tools/plot_cell_curves.py build/plots/cell_curves/spec/cell_curves --out doc/cell_curves.png \
+		--run "commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) tools/plot_well_steps.py build/powerup_ff/spec/codestep --out doc/well_steps.png \
+		--run "commit $$(git rev-parse --short HEAD)"
+
+# results tables of the README and the datasheet from a sign-off run's values
+VALUES ?= build/signoff
+results:
+	$(PYTHON) tools/render_results.py --config $(CONFIG) --config signoff/gw_bitcol.toml \
+		--values $(VALUES)/grudge_well/spec/values.csv --values $(VALUES)/gw_bitcol/spec/values.csv \
+		--run "$(RUN)" --rst doc/results_table.rst --readme README.md
 
 # power-up, clock stop and code steps of the well bias, outside CI
 powerup:

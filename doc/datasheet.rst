@@ -1,0 +1,148 @@
+grudge-well datasheet
+=====================
+
+grudge-well is a 16-word by 16-bit SRAM macro on SKY130 for the configuration and fault log of a radiation-tolerant point-of-load power chip. Total ionizing dose opens a leakage path along the trench edge of every NMOS. The macro cuts that leakage with reverse body bias on the bit-cell NMOS, which sit in an isolated p-well (vpw) inside a deep n-well. An on-chip charge pump holds the well at one of sixteen levels from -0.1 V to -0.6 V. At start-up a replica column and a small state machine (gw_cal) choose the smallest level at which the replica stops leaking, so you get the leakage cut without giving up more read current than the dose calls for.
+
+The supply range is 1.62 to 1.98 V and the temperature range -40 to 105 C. The macro is a transistor netlist of the kit's devices and standard cells. Its bit column is drawn, and the calibration logic is synthesised, placed and routed with the kit's stock flow.
+
+Block diagram
+-------------
+
+::
+
+   addr[3:0] din[15:0] we ce clk                                   vref (1.2 V)
+       |        |      |  |   |                                       |
+   +---v--------v------v--v---v---+     +------------------------------v-----------+
+   | gw_ctrl: input registers,    |     | gw_bias                                   |
+   | clock gate, predecode,       |     |  gw_divider (res_high_po, 4-bit) -> tap   |
+   | phase timing (pre_b, wl_en,  |     |  gw_cmp (clocked, tap vs vss) -> pump_en  |
+   | iso, sae, wen), clk/2,       |     |  gw_pump (cross-coupled, 2 x MIM) -> vpw  |
+   | clamp release, code mux      |     |  gw_clamp + gw_lvlshift (vpw to vss)      |
+   +--+------------------+----^---+     +----+-----------------^--------------------+
+      | 16 x gw_rowdrv   |    | code       | vpw              | code[3:0], clamp_rel
+      v                  v    |            |                  |
+   +--------------------------------+      |     +------------+----------+
+   | gw_array: 16 x gw_bitcol       |<-----+---->| gw_replica: 16 cells, |
+   |  each: 16 x gw_bitcell, gw_pre,| (one well) | rbl and rref,         |
+   |  gw_iso, gw_wdrv, gw_sa,       |            | gw_dcmp -> leaky      |
+   |  gw_dout                       |            +-----+-----------^-----+
+   +---------------+----------------+                  | leaky     | controls
+                   v dout[15:0]                  +-----v-----------+-----+
+                                                 | gw_cal: search, done  |
+                                                 +-----------------------+
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 50 MHz clock. Word lines rise on its rise and sensing starts on its fall. It also runs the pump (at 25 MHz) and gw_cal.
+   * - ce, we
+     - in
+     - Access enable and write enable, registered on clk rise
+   * - addr[3:0], din[15:0]
+     - in
+     - Word address and write data, registered on clk rise
+   * - dout[15:0]
+     - out
+     - Read data, held until the next read
+   * - cal_en
+     - in
+     - 1: gw_cal chooses the code after reset. 0: the code comes from code_in.
+   * - code_in[3:0]
+     - in
+     - Bias code used while cal_en is 0. Code n targets -0.1 V - n x 33.3 mV.
+   * - bias_en
+     - in
+     - 0 clamps the well to vss (the 0 V reference state), 1 regulates it
+   * - rst_n
+     - in
+     - Asynchronous reset of gw_cal. The well is clamped while it is low.
+   * - done
+     - out
+     - Calibration finished, code held
+   * - cal_fail
+     - out
+     - The replica still leaks at code 15 while the reference is resolved
+   * - code_out[3:0]
+     - out
+     - Code in use, from gw_cal or from code_in
+   * - vref
+     - in
+     - 1.2 V reference at the top of the well divider
+   * - vdd
+     - supply
+     - Periphery, n-wells and deep n-well
+   * - vdda
+     - supply
+     - Cell PMOS sources and bitline precharge. Array hold leakage is the current of this pin.
+   * - vss
+     - supply
+     - Ground
+   * - vpw
+     - out
+     - Well monitor. Connect nothing but a probe.
+
+Operation
+---------
+
+Power-up
+    Hold rst_n low while vdd ramps, and never let vref lead vdd. With vdd at 0 the divider pulls the well toward vref. In the power-up bench a vref that leads vdd by 0.9 us lifts the well 0.18 V (ss, -40 C) to 0.26 V (ff, 105 C) above vss before the clock starts. Raise rst_n and bias_en with the clock running. A flop clocked by clk releases the clamp two cycles after it has seen both high.
+
+Calibration
+    With cal_en high, gw_cal starts its search once the clamp is released, and starts again from the first trial if the clamp closes before done. Each trial sets a code, waits for the well to reach it, precharges the replica line (rbl) and the reference line (rref) in the last two cycles of the wait, and releases them for a 1 us window. The replica comparator (gw_dcmp) stores the line difference one cycle after the release and compares the change since then at the end of the window. A leaky result raises the code and a pass lowers it. The trials test codes whose lower bits are all ones (7, then 3 or 11, then 1, 5, 9 or 13, then the last bit), so four trials resolve every code from 0 to 15.
+
+    When the reference line has not fallen past its small trip by the end of the first window, the leakage is below what the replica resolves (at room temperature and below). The search then ends at once with code 15 and cal_fail low. Code 15 keeps the array suppressed if the chip heats up later, and it meets the read-current row at every corner. Only when every trial was leaky does a fifth window run at code 15. If the replica still leaks there, cal_fail rises and code 15 is held. After done, the code is held, the replica lines stay precharged, and the clocks of gw_cal are gated off until the next reset.
+
+.. include:: cal_timing.rst
+
+Normal access
+    Inputs are registered on clk rise. A write enables the write drivers of the whole word in the high phase. A read lets the selected cells discharge one bitline in the high phase. On clk fall the word line falls, the isolation gates open, the sense amplifiers fire, and dout changes within the read access time of the table below. dout holds its value until the next read.
+
+Stopping the clock
+    The pump runs only while clk runs. Bring bias_en low before you stop clk, because the clamp closes on bias_en without a clock, within 55 ns and with up to 0.55 mA of clamp current. With the clock stopped, raising bias_en leaves the clamp closed until the clock runs again. If the clock stops with the clamp open, the divider lifts the well through 0 V in a few microseconds and forward-biases the cell junctions. A code chosen by gw_cal is kept while bias_en is low, and the well returns to it when bias_en rises again.
+
+Results
+-------
+
+Every row of the specification is listed below with its worst figure over the corners that the row names. The corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V, R and C high), ff (105 C, 1.98 V, R and C low), sf (105 C, 1.98 V) and fs (-40 C, 1.62 V), each with the dose model at its higher level (edge threshold lowered by 200 mV). A row that sets its own temperature or code names it in the corner column. "Schematic, extracted column" means that every bit column is the extracted layout and every other block its schematic with estimated wire loads.
+
+.. include:: results_table.rst
+
+The array's hold current from vdda and the isolation junctions' current from vdd are given apart, as the standby bench prints them. Open items and rows not yet met are listed, with their best figures and reasons, in signoff/pending.
+
+Curves
+------
+
+.. figure:: cell_curves.png
+
+   Hold current of one dosed cell (its supply and both bitlines) and its read current against the well voltage at 105 C.
+
+.. figure:: well_steps.png
+
+   The well from reset at code 0, a step to code 15, back to code 0 and one-code steps (code-step bench, schematic).
+
+.. figure:: model_sweep.png
+
+   Code chosen by the model's calibration against temperature and dose.
+
+.. figure:: gw_bitcol.png
+
+   The drawn bit column.
+
+Limits of the models
+--------------------
+
+The kit has no enclosed-layout transistor model. The reference cells of rref are drawn with enclosed-layout NMOS, which have no trench edge, and each such device is simulated as an nfet_01v8 at its drawn effective width. The reference current on silicon follows that width only as far as the kit's model does.
+
+Dose is a bench model: beside every cell NMOS a parallel nfet_01v8 of one fifth of its width has its threshold lowered by 100 or 200 mV. It is not a measured dose response.
+
+Leakage figures at -40 C are limited by the simulator. Single cells leak well under a picoampere there, near the conductance that ngspice puts across every junction, so cold leakage and cold replica droops are shown only as upper bounds.
+
+ngspice has no periodic noise analysis and its devices are silent in transient. The comparator noise used by the model is an estimate from a .noise run of its preamplifier.
