@@ -10,7 +10,7 @@
 .param cal_enable=1
 
 .option klu bypass=1
-.save v(vpw) i(vvdd) i(vvdda) i(vvref) v(done) v(code_out0) v(code_out1) v(code_out2) v(code_out3)
+.save v(vpw) v(vdd) i(vvdd) i(vvdda) i(vvref) v(done) v(code_out0) v(code_out1) v(code_out2) v(code_out3)
 
 .control
 set num_threads=1
