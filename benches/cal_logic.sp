@@ -48,7 +48,7 @@ foreach moment 0.5u 2.15u
   let weight = 1
   foreach bit code0 code1 code2 code3
     meas tran level find v($bit) at=$moment
-    if level > middle
+    if level gt middle
       let value = value + weight
     end
     let weight = 2*weight
@@ -60,10 +60,11 @@ foreach moment 0.5u 2.15u
     let code_end = value
   end
 end
-meas tran done_end find v(done) at=2.15u
-meas tran fail_end find v(cal_fail) at=2.15u
-let done_level = done_end > middle
-let fail_level = fail_end > middle
+* Compare with gt, because '>' on a let line redirects its output to a file.
+meas tran done_volts find v(done) at=2.15u
+meas tran fail_volts find v(cal_fail) at=2.15u
+let done_level = done_volts gt middle
+let fail_level = fail_volts gt middle
 
 * time the replica controls of the first trial
 meas tran enable_rise when v(replica_enable)=$&middle rise=1

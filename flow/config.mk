@@ -21,7 +21,7 @@ export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN = 0.1
 
 # Skip the stock repair after the tree and repair in the hook instead, once the port delays count from the
-# registers' mean clock arrival. The stock step would repair against the ideal port clock.
+# registers' mean clock arrival. The stock step would count them from the clock at the port.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export GW_CAL_SDC = $(SDC_FILE)
@@ -34,8 +34,8 @@ export DONT_USE_CELLS = sky130_fd_sc_hd__dlygate4sd1_1 sky130_fd_sc_hd__dlygate4
 	sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2 sky130_fd_sc_hd__clkinvlp_2 \
 	sky130_fd_sc_hd__clkinvlp_4
 
-# Build the tree from small buffers. The stock choice of clkbuf_16 gave 11 of them for 28 registers,
-# which adds standby current and 40 transistors each to the macro's netlist.
+# Build the tree from small buffers. With clkbuf_16 alone a 28-register tree took 11 of them, each with
+# 40 transistors in the macro's netlist and its own share of the standby current.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
 
 # floorplan and placement

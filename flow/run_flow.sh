@@ -43,6 +43,7 @@ run_corner() {
         fail "timing at $corner failed (build/flow/sta_$corner.log)"
     fi
 }
+# Scale R and C by 11%, about as far as the kit's max and min RC lie from nominal.
 run_corner slow "$kit_lib/sky130_fd_sc_hd__ss_100C_1v60.lib" 1.11
 run_corner fast "$kit_lib/sky130_fd_sc_hd__ff_n40C_1v95.lib" 0.89
 
