@@ -1,6 +1,13 @@
 * Read and write at 50 MHz, whole macro
-.include ../cells/gw_macro.spice
+.include ../cells/gw_macro_idle.spice
 .include macro_harness.spice
+
+* macro, calibration logic held at its done state
+xmacro clk ce we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ cal_en code_in0 code_in1 code_in2 code_in3 bias_en rst_n done cal_fail code_out0 code_out1 code_out2 code_out3
++ vref vdd vdda vss vpw gw_macro_idle
+
 .include func_stimulus.spice
 .include dose_macro.spice
 

@@ -24,11 +24,6 @@ rcode_in2 code_in2_source code_in2 100
 vcode_in3 code_in3_source vss {vdd*(floor(code/8)-2*floor(code/16))}
 rcode_in3 code_in3_source code_in3 100
 
-* macro
-xmacro clk ce we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ cal_en code_in0 code_in1 code_in2 code_in3 bias_en rst_n done cal_fail code_out0 code_out1 code_out2 code_out3
-+ vref vdd vdda vss vpw gw_macro
 
 * output loads, one buffer input and 10 fF a pin
 xload_dout0 dout0 vss vss vdd vdd load_dout0 sky130_fd_sc_hd__buf_1

@@ -8,9 +8,6 @@
 .ic v(xmacro.xctrl.xclamp_reg.a_1283_21#)=0 v(xmacro.xctrl.xclamp_reg.a_1108_47#)=1.6
 .ic v(xmacro.xctrl.xclamp_reg.a_543_47#)=0 v(xmacro.xctrl.xclamp_reg.a_761_289#)=1.6
 
-* The calibration logic starts in its done state, with its clock gated off.
-.include cal_done.spice
-
 * The pump starts idle on the well's starting level.
 .include pump_idle.spice
 xpump_idle xmacro.xbias.xpump.drive xmacro.xbias.xpump.drive_b

@@ -1,12 +1,20 @@
 * Standby current, clock running, no access
 .include ../cells/gw_macro.spice
 .include macro_harness.spice
+
+* macro with the routed calibration logic
+xmacro clk ce we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ cal_en code_in0 code_in1 code_in2 code_in3 bias_en rst_n done cal_fail code_out0 code_out1 code_out2 code_out3
++ vref vdd vdda vss vpw gw_macro
+
 .include standby_stimulus.spice
 .include dose_macro.spice
 
 * clamp released, well at its code-15 target, calibration done
 * At 27 C the reference does not pass its trip in the first window, so a calibration ends at code 15.
 .include macro_released.spice
+.include cal_done.spice
 .param cal_enable=1
 
 .option klu bypass=1
