@@ -119,8 +119,8 @@ cells/gw_macro_idle.spice: tools/macro_idle.py cells/gw_macro.spice
 	$(PYTHON) tools/macro_idle.py --macro cells/gw_macro.spice --out $@
 
 # gw_cal in its done state, from a gate-level run of the routed netlist
-benches/cal_done.spice: tools/cal_state.py tools/verilog_to_spice.py cells/gw_cal.v
-	$(PYTHON) tools/cal_state.py --verilog cells/gw_cal.v --prefix xmacro.xcal --out $@
+benches/cal_done.spice: tools/cal_state.py tools/verilog_to_spice.py cells/gw_cal.v cells/gw_cal.spice
+	$(PYTHON) tools/cal_state.py --verilog cells/gw_cal.v --spice cells/gw_cal.spice --prefix xmacro.xcal --out $@
 
 benches/%_stimulus.spice: tools/macro_stimulus.py
 	$(PYTHON) tools/macro_stimulus.py --bench $* --out $@
