@@ -1,6 +1,7 @@
 * Calibration harness: bias block, replica and gw_cal on the array's well load
 
-.option gmin=1e-18 abstol=1e-17 method=gear klu
+* At 105 C the lines carry nanoamperes, so the replica droop bench's 1e-18 tolerances are not needed here.
+.option gmin=1e-15 abstol=1e-13 method=gear klu
 
 * supplies and reference
 vvss vss 0 0
