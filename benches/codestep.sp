@@ -80,10 +80,15 @@ while step < 4
   let last = vecmax(band*window*index)
   let inside = window*(1 - band)
   let settled_end = vecmax(inside*index)
-  if band[last+1] > 0 or settled_end lt last
-    echo "Error: the well did not settle after step $&step"
+  * A well already inside the new band leaves no exit in the window, and the step takes no time.
+  if last eq 0
+    let step_us = 0
+  else
+    if band[last+1] > 0 or settled_end lt last
+      echo "Error: the well did not settle after step $&step"
+    end
+    let step_us = (time[last+1] - start) * 1e6
   end
-  let step_us = (time[last+1] - start) * 1e6
   let high = vecmax(v(vpw)*window - 10*(1 - window))
   let low = -vecmax(-v(vpw)*window - 10*(1 - window))
   if step eq 0
