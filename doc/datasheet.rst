@@ -100,7 +100,23 @@ Calibration
 
     When the reference line has not fallen past its small trip by the end of the first window, the leakage is below what the replica resolves (at room temperature and below). The search then ends at once with code 15 and cal_fail low. Code 15 keeps the array suppressed if the chip heats up later, and it meets the read-current row at every corner. Only when every trial was leaky does a fifth window run at code 15. If the replica still leaks there, cal_fail rises and code 15 is held. After done, the code is held, the replica lines stay precharged, and the clocks of gw_cal are gated off until the next reset.
 
-.. include:: cal_timing.rst
+    The calibration time counts from the clamp release, in 50 MHz cycles. The waits before the windows are 1.0, 0.8, 0.4 and 0.2 us for trials 1 to 4 and 0.2 us before the fifth window, and each window is 1 us. doc/gw_cal.rst gives every edge of a trial.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Windows
+     - Time to done
+   * - Four trials
+     - 4
+     - 6.58 us
+   * - Every trial leaky, fifth window at code 15
+     - 5
+     - 7.82 us
+   * - Reference not resolved after the first window (27 C and below)
+     - 1
+     - 2.06 us
 
 Normal access
     Inputs are registered on clk rise. A write enables the write drivers of the whole word in the high phase. A read lets the selected cells discharge one bitline in the high phase. On clk fall the word line falls, the isolation gates open, the sense amplifiers fire, and dout changes within the read access time of the table below. dout holds its value until the next read.

@@ -334,6 +334,9 @@ gw_cal left the replica lines floating after done
 Calibration bench hung under the planted search fault
     With the wrong-trial-bit patch applied, the testbench waited without a bound for a fifth window that the faulty search never opened. Its time-out then stopped the simulator with an error, and signoff reported logic_bench as giving no value instead of failing, which does not count as catching the fault. Every wait in the testbench is now bounded by a cycle count and counts a failure when it runs out, so the faulty design gives 175 failures (``signoff run signoff/grudge_well.toml --only spec --items logic_bench`` in a patched copy of commit a4bee7a).
 
+Routed calibration logic slowed the macro benches
+    With the routed gw_cal (206 kit cells, 2,004 devices) in gw_macro, the standby run at tt grew from about 9 to about 15 CPU-minutes and from 3.9 to 5.0 GB, because each kit device instance carries its own model copy. Five macro runs at once would no longer fit in memory, and CI would pass 60 minutes. gw_cal acts only in standby, where it starts in its done state, so func, bldiff and access now simulate ``cells/gw_macro_idle.spice``, which ``tools/macro_idle.py`` writes from gw_macro with the gw_cal instance replaced by kit tie cells at its done state (code 15, every flag and replica control low). standby keeps the whole gw_macro with the routed logic.
+
 Crossings
 ---------
 
@@ -476,3 +479,29 @@ The code-step bench (``benches/codestep.sp``, also under ``make powerup``) start
      - 44.6
 
 A step toward 0 V is slow when cold, because only the divider current and the array's leakage lift the well once the comparator stops the pump. A one-code step takes tens of nanoseconds because the band is wider than most of the step.
+
+The ss case was run again on the cross-coupled pump and the 25 kohm divider unit (``signoff sim signoff/grudge_well.toml powerup codestep --corner ss``, circuits of commit dcfe683, schematic). The ff case was not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, -40 C, 1.62 V
+   * - Code 0 to 15 (us)
+     - 1.68
+   * - Code 15 to 0 (us)
+     - 4.41
+   * - Code 0 to 1 (ns)
+     - 0, the well was already inside the code 1 band
+   * - Code 1 to 0 (ns)
+     - 79
+   * - Well past the target, 0 to 15 (mV)
+     - 6.0 below
+   * - Well above vss before the clock, vref leading vdd (V)
+     - 0.141
+   * - Settle to within 25 mV of -0.6 V from the clock start (us)
+     - 1.73
+   * - Peak clamp current (uA) and bias_en fall to the well within 25 mV of vss (ns)
+     - 551 and 55.9
+
+The longer divider resistors carry less current, so the step toward 0 V slowed from 2.99 to 4.41 us (about 0.11 V/us). The calibration's second wait of 0.8 us covers a four-code step toward 0 V only at about 0.17 V/us, so at -40 C the well is still rising when that window opens. At -40 C the reference is not resolved in the first window and the search ends there, so the shortfall matters only where the array's leakage helps lift the well. The first run also stopped on a fault of the bench's own: a step that starts inside its new band left no exit from the band to measure. The bench now counts such a step as taking no time.

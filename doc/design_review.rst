@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reviewers who had only the specification and the plan. A second reading of the plan later added five calibration and sequencing cases (C1 to C5), a review of the first landed circuit added L1 to L13, and a review of the changed plan added P1 to P3. Every finding below was worked as a concrete case. The table gives the fix and the bench or run that covers it, and says whether that bench exists yet.
+The plan was reviewed before any circuit work by reviewers who had only the specification and the plan. A second reading of the plan later added five calibration and sequencing cases (C1 to C5), a review of the first landed circuit added L1 to L13, and a review of the changed plan added P1 to P5. Every finding below was worked as a concrete case. The table gives the fix and the bench or run that covers it, and says whether that bench exists yet.
 
 Findings
 --------
@@ -32,8 +32,8 @@ Findings
      - high
      - At ss and fs, -40 C, 16 replica cells droop the bitline by under 1 uV in 1 us, below what gmin and vntol resolve, so no model can agree within 20%.
      - Droop is RBL minus RREF from 10 ns after release, the replica bench runs with gmin and abstol of 1e-18, and under 1 mV the transistor figure is the integrated RBL current over C_RBL.
-     - droop bench prints both figures. It runs with gmin 1e-18 but abstol 1e-16, because the dose devices' gate-shift sources stop the time step at 1e-18. The model bench is not built yet.
-     - partly
+     - The model bench (model/bench.py, row model_droop_agreement at every corner) compares the held-line current of the transistor replica over the window with the model's sum of every path onto rbl where the droop is under 1 mV, and prints the figure at gmin 1e-15 and 1e-18. At ss and fs, -40 C, the error is under 0.1% at both, although the droop itself doubles with gmin (model with schematic block runs, commit 1ae4f9e). The droop bench still runs at abstol 1e-16.
+     - yes
    * - R4
      - high
      - With the whole array as the pump's load, the settle runs alone take 25 to 38 CPU minutes each and the sign-off needs 61 to 90 minutes on 8 cores.
@@ -182,7 +182,7 @@ The landed netlists were read block by block, and the short benches were run at 
      - medium
      - A step to less reverse bias is lifted only by the divider current, about 0.2 V/us, close to the planned trial waits.
      - The trial waits of the calibration logic are set from the measured step times.
-     - codestep steps the code 0 to 15, 15 to 0 and one LSB each way on the bias block with gw_ctrl (make powerup, outside CI). On the first pump and divider (commit b5c6e37) the slowest step was 15 to 0 at ss, -40 C, 2.99 us; 0 to 15 took 1.70 us at ss and 2.04 us at ff, 105 C, 1.62 V (doc/design_notes.rst). The pump and the divider have changed since, and the longer divider resistors slow a step toward 0 V, so the step times must be taken again before the waits are set.
+     - codestep steps the code 0 to 15, 15 to 0 and one LSB each way on the bias block with gw_ctrl (make powerup, outside CI). On the final pump and divider at ss, -40 C, 1.62 V, 0 to 15 takes 1.68 us and 15 to 0 takes 4.41 us (0.11 V/us, circuits of commit dcfe683, schematic). gw_cal keeps the planned waits of 1.0, 0.8, 0.4 and 0.2 us, because the fifth-window path already takes 391 of the 400 cycles. A four-code step toward 0 V needs about 1.2 us at that rate, so the second window opens with the well still rising when cold. The hot step was not run again (pump_reruns in signoff/pending), and the rtl bench models the steps at the first pump's rates.
      - partly
    * - L8
      - margin
@@ -254,3 +254,15 @@ Review of the changed plan
      - Each reference NMOS is nfet_01v8 at 1.5 um with no dose device, with the drawn cell's junctions, sixteen cells on rref.
      - droop prints the undosed and the reference cell current at every corner; gw_replica and gw_refcell carry the sizes.
      - yes
+   * - P4
+     - medium
+     - With the replica cells' supply and both bitlines on rbl, a strap from QB to vss no longer moves any figure, so that planted fault could not be caught.
+     - The planted replica fault ties the replica cells' VDDA to vdda instead of rbl (tests/faults/replica_strap.patch), the access-only slip of L2, which removes most of the line current.
+     - The fault moves droop_error_pct from 3.7% to 596% at tt, 27 C, and past 100% at ss, ff and sf (model bench on the patched copy, commit 1ae4f9e); signoff's fault entry replica_strap expects model_droop_agreement to fail.
+     - yes
+   * - P5
+     - medium
+     - At 27 C and below both lines move by about 0.1 mV, so a search that counts every unclear window as leaky runs five windows and raises cal_fail on every healthy part.
+     - When rref has not passed its trip by the end of the first window, gw_cal ends the search at once with done and code 15, and cal_fail stays low.
+     - rtl bench cases with an unresolved reference end at code 15 with cal_fail low after 103 cycles (RTL in Icarus). The model's search takes the same exit, and at tt 27 C, ss and fs, -40 C every seed ends that way. The trip itself is still wrong on floating lines at 27 C (replica_resolved_trip in signoff/pending).
+     - yes, open
