@@ -63,11 +63,11 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, Python 3 with
 | ce, we | in | access enable and write enable, registered on clk rise |
 | addr[3:0], din[15:0] | in | word address and write data, registered on clk rise |
 | dout[15:0] | out | read data, held until the next read |
-| cal_en | in | 1 lets the calibration logic choose the code after reset; must be held at 0 until that logic exists |
+| cal_en | in | 1 lets gw_cal choose the code after reset; 0 takes the code from code_in |
 | code_in[3:0] | in | bias code, code n targets -0.1 V - n x 33.3 mV |
 | bias_en | in | 0 clamps the well to vss (the 0 V reference state), 1 regulates it |
-| rst_n | in | asynchronous reset; the well is clamped while it is low |
-| done, cal_fail, code_out[3:0] | out | calibration finished and failed (both held low for now), code in use |
+| rst_n | in | asynchronous reset of gw_cal; the well is clamped while it is low |
+| done, cal_fail, code_out[3:0] | out | calibration finished; replica still leaky at code 15 while the reference is resolved; code in use |
 | vref | in | 1.2 V reference at the top of the well divider |
 | vdd, vdda, vss | supply | periphery, n-wells and deep n-well; cell PMOS sources and bitline precharge; ground |
 | vpw | out | well monitor, no load beyond a probe |
@@ -84,14 +84,17 @@ Array hold leakage is the current of vdda. The isolation junctions of the deep n
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a file, and the levels above (gw_array, gw_bias, gw_macro) |
+| cells/ | one subcircuit a file, the levels above (gw_array, gw_bias, gw_macro), the routed gw_cal as a gate netlist and as kit cells, and gw_macro_idle (generated, gw_cal tied at its done state) |
+| logic/ | gw_cal in SystemVerilog, its Icarus testbench and reset test, and their runner |
+| flow/ | the stock OpenROAD flow's configuration, SDC and script for gw_cal |
+| model/ | the Python model and its command bench |
 | layout/ | the Magic script that draws gw_bitcol, and the script that renders its picture |
 | benches/ | one ngspice deck a bench, the generated stimulus and dose files, and the read-back script |
-| tools/ | generators of the committed bench files |
+| tools/ | generators of the committed bench and netlist files, and the scripts that draw the datasheet's plots and tables |
 | signoff/ | grudge_well.toml (the macro), gw_bitcol.toml (the drawn column), the copies of the locked limits, and pending |
 | tests/ | pytest tests of the generators and measurements; cases/ holds inputs written here |
-| doc/ | design review, design notes and the attempts on rows not met |
+| doc/ | the datasheet, gw_cal's description, the model's sweeps, design review, design notes and the attempts on rows not met |
 
-All 16 columns of the macro are the extracted column in every macro bench, with its wiring and junction capacitance, so no column is carried as an estimated load. The replica column, the row drivers, the control and the well bias are still schematics with estimated wire loads.
+All 16 columns of the macro are the extracted column in every macro bench, with its wiring and junction capacitance, so no column is carried as an estimated load. The replica column, the row drivers, the control and the well bias are schematics with estimated wire loads. gw_cal is the routed gate netlist as kit cells without extracted wiring. Only the standby bench simulates it, starting in its done state; func, bldiff and access hold cal_en low and simulate gw_macro_idle, in which kit tie cells hold gw_cal's outputs at its done state, because the routed logic adds about 60% to a macro run's CPU time and 1.1 GB to its memory.
 
 The dose model is part of the benches only. `tools/dose_overlay.py` reads the bit cell and adds, beside every cell NMOS of the array and the replica, an nfet_01v8 of the same size with m = 0.2 whose gate is raised by the corner parameter edge_dvt (0.2 V for the higher dose). `make generated` rewrites every generated bench file.
