@@ -133,6 +133,61 @@ Every row of the specification is listed below with its worst figure over the co
 
 The array's hold current from vdda and the isolation junctions' current from vdd are given apart, as the standby bench prints them. Open items and rows not yet met are listed, with their best figures and reasons, in signoff/pending.
 
+Model
+-----
+
+The Python model in model/ takes its parameters from small block runs at each corner: one dosed and one undosed cell at several well voltages and both dose levels, the reference cell, a read, the line capacitances, the precharge device's off conductance, a mismatch run of the cells and a .noise run of gw_dcmp's preamplifier. From them it computes a cell's hold current as channel, edge and fixed terms against the well voltage, the droop of both replica lines over the window, the well's strokes and steps, and the calibration search over seeds with the comparator's residual offset and noise, the stored residue and the cell-current spread drawn per seed. Its command bench (model) then runs one transistor window of the replica at code 7 and compares the droops. Where the droop is under 1 mV the transistor figure is the held line's current over the window, and it is printed at gmin 1e-15 and 1e-18.
+
+Figures from ``signoff sim signoff/grudge_well.toml model`` at each corner (commit 1ae4f9e, model parameters from the schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model rbl droop
+     - Transistor rbl droop
+     - Error
+     - Target code
+     - Median chosen code
+     - Calibration yield
+   * - tt, 27 C
+     - 0.133 mV
+     - 0.128 mV (held line)
+     - 3.7%
+     - none (16)
+     - 15, unresolved
+     - 100%
+   * - ss, -40 C
+     - 1.16 uV
+     - 1.16 uV (held line)
+     - under 0.1%
+     - none (16)
+     - 15, unresolved
+     - 100%
+   * - ff, 105 C
+     - 29.9 mV
+     - 29.8 mV
+     - 0.3%
+     - 11
+     - 11
+     - 17.5%
+   * - sf, 105 C
+     - 37.1 mV
+     - 36.7 mV
+     - 1.2%
+     - 12
+     - 15
+     - 15%
+   * - fs, -40 C
+     - 0.75 uV
+     - 0.75 uV (held line)
+     - under 0.1%
+     - none (16)
+     - 15, unresolved
+     - 100%
+
+The calibration yield (seeds that end within 8 us and within one code of the target) misses its 90% at ff and sf. There the comparator's residual offset (9.6 mV sigma from dcmp_offset) and its noise estimate (about 1.1 mV) span several codes of droop difference near the target, so the chosen code scatters and some seeds end in cal_fail. At 27 C and -40 C the reference is not resolved in the first window, and every seed ends at code 15 without cal_fail, as the search intends. At -40 C the agreement only shows that the model counts every path onto rbl, because the held line's current is the sum of the same cell currents. doc/model_sweep.rst gives the calibration over temperature and dose.
+
 Curves
 ------
 

@@ -335,7 +335,7 @@ Calibration bench hung under the planted search fault
     With the wrong-trial-bit patch applied, the testbench waited without a bound for a fifth window that the faulty search never opened. Its time-out then stopped the simulator with an error, and signoff reported logic_bench as giving no value instead of failing, which does not count as catching the fault. Every wait in the testbench is now bounded by a cycle count and counts a failure when it runs out, so the faulty design gives 175 failures (``signoff run signoff/grudge_well.toml --only spec --items logic_bench`` in a patched copy of commit a4bee7a).
 
 Routed calibration logic slowed the macro benches
-    With the routed gw_cal (206 kit cells, 2,004 devices) in gw_macro, the standby run at tt grew from about 9 to about 15 CPU-minutes and from 3.9 to 5.0 GB, because each kit device instance carries its own model copy. Five macro runs at once would no longer fit in memory, and CI would pass 60 minutes. gw_cal acts only in standby, where it starts in its done state, so func, bldiff and access now simulate ``cells/gw_macro_idle.spice``, which ``tools/macro_idle.py`` writes from gw_macro with the gw_cal instance replaced by kit tie cells at its done state (code 15, every flag and replica control low). standby keeps the whole gw_macro with the routed logic.
+    With the routed gw_cal (206 kit cells, 2,004 devices) in gw_macro, the standby run at tt grew from about 9 to 19 CPU-minutes (on a loaded machine) and from 3.9 to 5.0 GB, because each kit device instance carries its own model copy. Five macro runs at once would no longer fit in memory, and CI would pass 60 minutes. gw_cal acts only in standby, where it starts in its done state, so func, bldiff and access now simulate ``cells/gw_macro_idle.spice``, which ``tools/macro_idle.py`` writes from gw_macro with the gw_cal instance replaced by kit tie cells at its done state (code 15, every flag and replica control low). standby keeps the whole gw_macro with the routed logic.
 
 Crossings
 ---------
