@@ -11,7 +11,7 @@ REPLICA_NETS = --columns 1 --rows 16 --tag replica --bl 'xmacro.xreplica.rbl' --
 DROOP_NETS = --tag replica --q 'xreplica{col}.q{row}' --qb 'xreplica{col}.qb{row}' --bl 'xreplica{col}.rbl' \
 	--blb 'xreplica{col}.rbl' --wl vss --vss vss --vpw 'vpw{col}'
 
-.PHONY: all func check test signoff generated layout extract powerup crossings cellmargin rtl flow cal_netlist
+.PHONY: all func check test signoff generated layout extract powerup crossings cellmargin rtl flow cal_netlist model-sweep
 
 all: func
 
@@ -71,6 +71,21 @@ crossings:
 # read disturb and write of the cell with mismatch, at both well levels, outside CI
 cellmargin:
 	$(SIGNOFF) sim $(CROSSINGS) rdisturb cwrite --samples 30 -j 4 --out build/cellmargin
+
+# the model's calibration over temperature and dose at every corner, outside CI
+# The table and plot are written even when points fail, so they list the failures, and the target then fails.
+SWEEP_CORNERS = tt,ss,ff,sf,fs
+SWEEP_TEMPS = -40,0,27,70,105
+SWEEP_DOSES = 0,0.1,0.2
+SWEEP_COMMAND = $(SIGNOFF) sim $(CONFIG) model_sweep --corner $(SWEEP_CORNERS) --at temp=$(SWEEP_TEMPS) \
+	--at edge_dvt=$(SWEEP_DOSES) -j 2 --out build/model_sweep
+
+model-sweep:
+	@commit=$$(git describe --always --dirty --abbrev=7); echo "model-sweep on commit $$commit"; \
+	$(SWEEP_COMMAND); status=$$?; \
+	$(PYTHON) tools/model_sweep.py --runs build/model_sweep/spec/model_sweep --corners $(SWEEP_CORNERS) \
+		--temps=$(SWEEP_TEMPS) --doses $(SWEEP_DOSES) --commit $$commit --command '$(SWEEP_COMMAND)' || status=1; \
+	exit $$status
 
 # generated bench files
 STIMULI = $(foreach bench,func bldiff access standby,benches/$(bench)_stimulus.spice)

@@ -76,6 +76,8 @@ def state_lines(instances, directive, vdd):
 # block runs
 def cell_runs(runner, gmin, dose):
     """Fitted cell model from the one-cell deck at the corner's dose and the lower dose."""
+    # At edge_dvt 0 the overlay's m=0.2 devices stay with their gates unshifted, so the dosed cell is an
+    # undosed one with a fifth more pull-down and access width, and the edge fit sees that extra current.
     doses = [LOWER_DOSE, dose]
     runner.run("cells.sp", f"cells_{gmin}", options(gmin, dose_low=doses[0], dose_high=doses[1]))
     rows = []
@@ -335,11 +337,16 @@ def main(argv=None):
                           spread_reference=spread_reference, well=well)
         target = cell.target_code(dose)
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-        share, chosen, failed, times_done = yield_percent(replica, target, range(seed * 100000, seed * 100000 + args.seeds))
+        report("seeds", args.seeds)
+        report("first_seed", seed * 100000)
+        share, chosen, failed, times_done, resolved = yield_percent(replica, target,
+                                                                   range(seed * 100000, seed * 100000 + args.seeds))
         report("target_code", target)
         report("median_code", float(np.median(chosen)))
         report("code_spread", float(np.std(chosen)))
         report("cal_fail_pct", 100.0 * failed.mean())
+        report("unresolved_pct", 100.0 * (~resolved).mean())
+        report("done_us_median", float(np.median(times_done)) * 1e6)
         report("done_us_max", times_done.max() * 1e6)
         report("cal_yield_pct", share)
     except (BenchError, SpiceError, FitError, DroopError, OSError, ValueError, KeyError, IndexError) as error:

@@ -84,7 +84,7 @@ def draw_offset(random, offsets):
 
 
 def calibrate(replica, seed):
-    """One seed's calibration; returns (chosen code, cal_fail, time to done)."""
+    """One seed's calibration; returns (chosen code, cal_fail, time to done, resolved)."""
     random = np.random.default_rng(seed)
     offset = draw_offset(random, replica.offsets)
     cell_scale = np.exp(replica.spread_cell * random.standard_normal(replica.cells)).mean()
@@ -105,16 +105,18 @@ def calibrate(replica, seed):
         return difference + replica.noise * random.standard_normal() > 0
 
     code, failed, trials = binary_search(leaky, resolved)
-    return code, failed, done_time(trials, resolved)
+    return code, failed, done_time(trials, resolved), resolved
 
 
 def yield_percent(replica, target, seeds):
-    """Share of seeds done within 8 us and within one code of the target, with the chosen codes and cal_fail share."""
-    chosen, failed, passed, times = [], [], 0, []
+    """Share of seeds done within 8 us and within one code of the target, with each seed's code, cal_fail,
+    time to done and resolved flag."""
+    chosen, failed, passed, times, resolved = [], [], 0, [], []
     for seed in seeds:
-        code, fail, time = calibrate(replica, seed)
+        code, fail, time, decided = calibrate(replica, seed)
         chosen.append(code)
         failed.append(fail)
         times.append(time)
+        resolved.append(decided)
         passed += time <= DONE_LIMIT and abs(code - target) <= 1
-    return 100.0 * passed / len(seeds), np.array(chosen), np.array(failed), np.array(times)
+    return 100.0 * passed / len(seeds), np.array(chosen), np.array(failed), np.array(times), np.array(resolved)

@@ -131,6 +131,29 @@ def test_done_times_follow_the_waits():
     assert search.done_time(5, True) == pytest.approx(7.7e-6)
 
 
+def plain_replica(reference, hold):
+    cell = leakage.Cell(channel=hold, channel_body=0.0, fixed=0.0, edge=0.0, edge_dose=0.2, reference=reference)
+    return search.Replica(cell=cell, dose=0.2, cells=16, references=12, c_rbl=100e-15, c_rref=100e-15,
+                          periphery_rbl=0.0, periphery_rref=0.0, conductance=0.0, noise=0.0, residue=0.0,
+                          spread_cell=0.0, spread_reference=0.0, well=WELL)
+
+
+def test_quiet_reference_leaves_every_seed_unresolved():
+    print("12 references of 1 pA droop 0.12 mV, under the trip")
+    share, chosen, failed, times, resolved = search.yield_percent(plain_replica(1e-12, 1e-9), 15, range(20))
+    assert not resolved.any() and not failed.any()
+    assert np.all(chosen == 15) and share == 100.0
+    assert np.median(times) == pytest.approx(2.02e-6)
+
+
+def test_leaky_replica_ends_in_cal_fail_not_unresolved():
+    print("12 references of 100 pA droop 11.8 mV, 16 cells of 10 nA droop far more")
+    share, chosen, failed, times, resolved = search.yield_percent(plain_replica(100e-12, 10e-9), 7, range(20))
+    assert resolved.all() and failed.all()
+    assert np.all(chosen == 15) and share == 0.0
+    assert np.median(times) == pytest.approx(7.7e-6)
+
+
 # well
 WELL = well.Well(c_well=9.9e-12, c_fly=0.1e-12, c_fly_parasitic=0.0, r_unit=1e15, top_units=36, fixed_units=3,
                  vref=1.2, vdd=1.8)
