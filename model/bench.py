@@ -108,8 +108,18 @@ def periphery_run(runner, gmin):
     return columns[0, 0], columns[0, 1], max(conductance, 0.0)
 
 
+def states_held(low, high, vdd):
+    """Whether every low node sits near vss and every high node near vdd."""
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    return bool(np.all(np.abs(low) < 0.2) and np.all(np.abs(high - vdd) < 0.2))
+
+
 def capacitance_run(runner):
     found = figures(runner.run("line_cap.sp", "line_cap", options(MAIN_GMIN, window_code=WINDOW_CODE)))
+    _, columns = read_columns(runner.folder / "line_cap_states.txt", 8)
+    if not states_held(columns[0, :4], columns[0, 4:], float(environment("SIGNOFF_VDD"))):
+        raise BenchError("a replica or reference cell lost its state in the line capacitance run, so its "
+                         f"capacitances are not the held lines' (q {columns[0, :4]}, qb {columns[0, 4:]} V)")
     c_rbl, c_rref = need(found, "c_rbl_farads"), need(found, "c_rref_farads")
     if c_rbl <= 0 or c_rref <= 0:
         raise BenchError(f"line capacitances {c_rbl} and {c_rref} F are not positive")

@@ -3,7 +3,6 @@
 .include header.spice
 .include cells.spice
 .include options.spice
-.option klu
 
 * supplies and well
 vdd vdd 0 {vdd}
@@ -30,6 +29,12 @@ iprobe_rref 0 xreplica.rref dc 0 ac 0
 
 .control
 set num_threads=1
+
+* check the stored states
+* KLU is left out because with it the operating point at ss -40 C settled every cell at its metastable
+* point, which halves the line capacitance. At ff and sf -40 C the plain solver lands there as well.
+op
+wrdata line_cap_states.txt v(xreplica.q0) v(xreplica.q15) v(xreplica.reference_q0) v(xreplica.reference_q11) v(xreplica.qb0) v(xreplica.qb15) v(xreplica.reference_qb0) v(xreplica.reference_qb11)
 
 * drive each line in turn with 1 A at 1 MHz
 * The capacitance is the imaginary part of the admittance, so the holding resistors drop out.

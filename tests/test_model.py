@@ -227,6 +227,14 @@ def test_replica_parts_split_cells_from_the_periphery():
         bench.replica_parts(text.replace("gw_refcell", "gw_other"))
 
 
+def test_state_check_refuses_a_metastable_or_flipped_cell():
+    print("held, metastable, flipped and over-driven states at 1.8 V")
+    assert bench.states_held([0.0, 1e-6], [1.8, 1.79], 1.8)
+    assert not bench.states_held([0.54, 0.0], [0.54, 1.8], 1.8)
+    assert not bench.states_held([1.8, 0.0], [0.0, 1.8], 1.8)
+    assert not bench.states_held([0.0, 0.0], [2.66, 1.8], 1.8)
+
+
 def test_bench_without_signoff_fails(tmp_path):
     environment = {"PATH": "/usr/bin:/bin"}
     done = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], cwd=ROOT, env=environment,
