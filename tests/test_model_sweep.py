@@ -85,6 +85,16 @@ def test_failed_and_missing_points_are_listed(tmp_path):
     assert "* ss 70 C, edge_dvt 0.2 V: not run (no run folder)" in text
     assert "* ss 105 C, edge_dvt 0.2 V: failed (model: undosed hold current: the fit did not converge)" in text
     assert "1 of 3 points ran" in text
+    assert "Every fit that ran is within 10%" in text
+
+
+def test_poor_fit_is_listed(tmp_path):
+    print("fit error 15.8% at ss -40 C, 1.95% at ss 27 C")
+    write_point(tmp_path, "ss", -40, 0.2, log_text("ss", -40.0, 0.2, {**FIGURES, "fit_error_pct": 15.8}, 1.62))
+    write_point(tmp_path, "ss", 27, 0.2, log_text("ss", 27.0, 0.2, vdd=1.62))
+    text = model_sweep.render_rst(model_sweep.collect(tmp_path, ["ss"], [-40, 27], [0.2]), "abc1234", "x", "a.png")
+    assert "* ss -40 C, edge_dvt 0.2 V: 15.8%" in text
+    assert "ss 27 C, edge_dvt 0.2 V: 2" not in text
 
 
 def test_main_writes_both_files_and_fails_on_a_missing_point(tmp_path):

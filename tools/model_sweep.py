@@ -18,6 +18,7 @@ FINISHED = ("ngspice_cpu_s", "python_cpu_s")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 HEADING = re.compile(rf"^model: corner (\S+), (\S+), ({NUMBER}) V, ({NUMBER}) C, edge_dvt ({NUMBER}) V$", re.M)
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$", re.M)
+POOR_FIT = 10.0
 COLOURS = {0.0: "tab:blue", 0.1: "tab:orange", 0.2: "tab:red"}
 
 
@@ -189,8 +190,7 @@ def render_rst(points, commit, command, image):
         "against the one-cell runs it was fitted to, and CPU is ngspice and Python together.",
         "",
         "At edge_dvt 0 the dose overlay is still in place with its gates unshifted, so the dosed cell is an "
-        "undosed cell with a fifth more pull-down and access width. Its target code is 0 wherever that extra "
-        "fifth keeps it under twice the undosed cell.",
+        "undosed cell with a fifth more pull-down and access width.",
         "",
         "The comparator's residual offset (mean, sigma and the share beyond 40 mV) was measured at tt 105 C only, "
         "and the model draws it from those figures at every point.",
@@ -208,6 +208,18 @@ def render_rst(points, commit, command, image):
         lines += [title, "-" * len(title), ""]
         lines += list_table([row_cells(point) for point in inside])
         lines.append("")
+
+    # poor fits
+    poor = [point for point in ran if point.figures["fit_error_pct"] > POOR_FIT]
+    lines += ["Poor fits", "---------", ""]
+    if poor:
+        lines += [f"The fitted hold current misses its own one-cell runs by more than {POOR_FIT:g}% at these points, "
+                  "so their codes rest on a loose fit:", ""]
+        lines += [f"* {point.corner} {point.temp:g} C, edge_dvt {point.dose:g} V: "
+                  f"{point.figures['fit_error_pct']:.1f}%" for point in poor]
+    else:
+        lines.append(f"Every fit that ran is within {POOR_FIT:g}% of its one-cell runs.")
+    lines.append("")
 
     # failures
     lines += ["Points that did not run", "-----------------------", ""]
@@ -253,9 +265,12 @@ def render_png(points, path, commit):
         axis.tick_params(labelsize=7)
     for axis in flat[len(corners):]:
         axis.axis("off")
-    for axis in axes[-1]:
-        axis.set_xlabel("temperature (C)", fontsize=8)
-        axis.tick_params(labelbottom=True)
+
+    # label the lowest panel of each column
+    for index, axis in enumerate(flat[:len(corners)]):
+        if index + columns >= len(corners):
+            axis.set_xlabel("temperature (C)", fontsize=8)
+            axis.tick_params(labelbottom=True)
     for axis in axes[:, 0]:
         axis.set_ylabel("code", fontsize=8)
 
