@@ -167,7 +167,8 @@ def render_rst(points, commit, command, image):
         "Python model's view of that search over temperature and dose at each corner's process and supply. "
         "Every figure comes from the model, whose parameters are fitted at each point to block runs of the "
         "schematic gw_replica and its cells (one-cell hold and read sweeps, line capacitances, the comparator's "
-        ".noise and the reference mismatch). No transistor window is run here, and nothing is extracted.",
+        ".noise and the reference mismatch). No transistor window is run here, so the comparator residue that the "
+        "model bench takes from that window is set to zero. Nothing is extracted.",
         "",
         f"The figures are from commit {commit}, made with this command:",
         "",
