@@ -60,13 +60,14 @@ signoff: layout
 calibrate: generated
 	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt,ss,ff --at temp=105 -j 3 --out build/calibrate
 
-# the datasheet's plots; the well plot reads the ff code-step run of make powerup
+# the datasheet's plots
 plots:
 	$(SIGNOFF) sim $(CONFIG) cell_curves --corner tt,ss,ff,sf,fs --at temp=105 -j 2 --out build/plots/cell_curves
 	$(PYTHON) tools/plot_cell_curves.py build/plots/cell_curves/spec/cell_curves --out doc/cell_curves.png \
 		--run "commit $$(git rev-parse --short HEAD)"
-	$(PYTHON) tools/plot_well_steps.py build/powerup_ff/spec/codestep --out doc/well_steps.png \
-		--run "commit $$(git rev-parse --short HEAD)"
+	$(SIGNOFF) sim $(CONFIG) settle --corner tt --at code=0,15 -j 2 --out build/plots/settle
+	$(PYTHON) tools/plot_well_settle.py build/plots/settle/spec/settle --out doc/well_settle.png \
+		--run "tt, commit $$(git rev-parse --short HEAD)"
 
 # results tables of the README and the datasheet from a sign-off run's values
 VALUES ?= build/signoff

@@ -45,10 +45,6 @@ rcode_in3 code_in3_source code_in3 100
 .control
 set num_threads=1
 tran 1n $&t_stop_s
-
-* keep the well waveform for the datasheet plot
-set wr_singlescale
-wrdata well_wave.txt v(vpw)
 let index = vector(length(time))
 let final = length(time) - 1
 

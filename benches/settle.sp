@@ -74,6 +74,10 @@ set num_threads=1
 * a step bound of 1 ns, and a run that ends 3.3 us after the release
 tran 1n 3.35u
 
+* keep the well waveform for the datasheet plot
+set wr_singlescale
+wrdata well_wave.txt v(vpw)
+
 * take the release from the controller's clamp flop
 let half = 0.5*v(vdd)[0]
 meas tran release when v(clamp_rel)=$&half rise=1

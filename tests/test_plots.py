@@ -7,9 +7,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import plot_cell_curves  # noqa: E402
-import plot_well_steps  # noqa: E402
+import plot_well_settle  # noqa: E402
 
-DECK = ".param t_rst=0.5u t_up=1.5u t_down=3.8u t_lsb_up=8.3u t_lsb_down=9.3u t_stop=10.3u\n"
 
 
 def curve_log(hold=10.0):
@@ -35,23 +34,22 @@ def test_cell_curves_fail_on_a_missing_or_negative_figure():
         plot_cell_curves.curves(curve_log(hold=-1.0))
 
 
-def test_well_target_follows_the_step_schedule():
-    print("target before and after each step")
-    times = plot_well_steps.step_times(DECK)
-    assert times["t_up"] == pytest.approx(1.5e-6) and times["t_lsb_down"] == pytest.approx(9.3e-6)
-    assert plot_well_steps.target(times, 1.0e-6) == pytest.approx(-0.1)
-    assert plot_well_steps.target(times, 2.0e-6) == pytest.approx(-0.6)
-    assert plot_well_steps.target(times, 4.0e-6) == pytest.approx(-0.1)
-    assert plot_well_steps.target(times, 8.5e-6) == pytest.approx(-0.1 - 0.5 / 15)
+def test_settle_runs_give_their_code_and_target():
+    print("the code of a run folder and its target")
+    assert plot_well_settle.code_of("tt_code_15") == 15
+    assert plot_well_settle.code_of("tt_code_0") == 0
+    assert plot_well_settle.target(15) == pytest.approx(-0.6) and plot_well_settle.target(0) == pytest.approx(-0.1)
+    with pytest.raises(plot_well_settle.PlotError):
+        plot_well_settle.code_of("tt")
 
 
-def test_well_steps_fail_on_garbled_input():
-    print("a deck without steps, steps out of order and a broken waveform")
-    with pytest.raises(plot_well_steps.PlotError):
-        plot_well_steps.step_times("* no params\n")
-    with pytest.raises(plot_well_steps.PlotError):
-        plot_well_steps.step_times(DECK.replace("t_down=3.8u", "t_down=0.8u"))
-    with pytest.raises(plot_well_steps.PlotError):
-        plot_well_steps.wave("0 0\n1e-9 -0.1 3\n")
-    with pytest.raises(plot_well_steps.PlotError):
-        plot_well_steps.wave("0 zero\n")
+def test_settle_wave_fails_on_garbled_input():
+    print("a broken waveform")
+    time, volts = plot_well_settle.wave("".join(f"{n}e-9 {-n / 100}\n" for n in range(20)))
+    assert time[3] == pytest.approx(3e-9) and volts[3] == pytest.approx(-0.03)
+    with pytest.raises(plot_well_settle.PlotError):
+        plot_well_settle.wave("0 0\n1e-9 -0.1 3\n")
+    with pytest.raises(plot_well_settle.PlotError):
+        plot_well_settle.wave("0 zero\n")
+    with pytest.raises(plot_well_settle.PlotError):
+        plot_well_settle.wave("0 0\n")
