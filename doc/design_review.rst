@@ -152,7 +152,7 @@ The landed netlists were read block by block, and the short benches were run at 
      - high
      - The replica compared access-device leakage with undosed leakers plus a fixed 3.5 mV step, so the search would choose code 4 at tt 105 C against a target of 11, and code 0 at ss and fs 105 C.
      - The replica cells hang their supply and both bitlines on rbl, so the line carries the whole hold current. rref carries sixteen reference cells at zero bias. gw_dcmp stores the difference of two preamplifiers 10 ns after release and decides on its change (P2). A trip channel flags a reference that has not moved (P5).
-     - droop at every corner at 105 C and at tt, 27 C prints both droops and the stored difference at codes 0, 7 and 15, the chosen and the target code, and resolved. Chosen against target code, with twelve reference cells: tt 7 against 10, ss 7 against 6, ff 10 against 11, sf 15 against 12, fs 5 against 5 (schematic with the drawn cell junctions). Every window at tt, 27 C reads resolved, which is wrong (P5). The chosen code is interpolated between codes 0, 7 and 15 (schematic).
+     - droop at every corner at 105 C and at tt, 27 C prints both droops and the stored difference at codes 0, 7 and 15, the chosen and the target code, and resolved. Chosen against target code, with twelve reference cells: tt 7 against 10, ss 7 against 6, ff 10 against 11, sf 15 against 12, fs 5 against 5 (schematic with the drawn cell junctions). Every window at tt, 27 C reads resolved, which is wrong (P5). The chosen code is interpolated between codes 0, 7 and 15 (schematic). The model's search over 200 seeds chooses the target at ff, 105 C (11) but 15 against 12 at sf, 105 C, and its sweep (doc/model_sweep.rst) gives codes far from the target at 105 C at every corner, because the comparator's residual offset spans several codes there.
      - yes, open
    * - L3
      - high
@@ -246,7 +246,7 @@ Review of the changed plan
      - high
      - A comparator offset stored during precharge leaves the lines' reset noise and the release step in the decision, against about 1 mV a code near the target.
      - gw_dcmp stores the preamplifier outputs on 50 fF capacitors 10 ns after release, and decides on the change since then.
-     - droop prints both lines and the stored difference; dcmp_offset gives an offset sigma of 9.6 mV over 22 seeds at tt, 105 C, because the latch offset is divided only by a preamplifier gain of about 6, so it is pending.
+     - droop prints both lines and the stored difference; dcmp_offset gives an offset sigma of 9.6 mV over 22 seeds at tt, 105 C, because the latch offset is divided only by a preamplifier gain of about 6, so it is pending. The model draws that offset, the stored residue and a .noise estimate of about 1.1 mV per seed, and its calibration_yield is 17.5% at ff and 15% at sf, 105 C, against the stretch row's 90% (model bench, commit 1ae4f9e).
      - yes, open
    * - P3
      - high
