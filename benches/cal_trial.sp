@@ -40,11 +40,11 @@ echo "trip_decision_ns = $&trip_decision_ns"
 * decisions and the code that the logic took from them
 meas tran leaky_level find v(leaky) at={t_strobe+19n}
 meas tran resolved_level find v(resolved) at={t_strobe_fall+19n}
-meas tran rbl_droop_mv find v(xreplica.rbl) at=t_sample
+meas tran rbl_start find v(xreplica.rbl) at=t_sample
 meas tran rbl_end find v(xreplica.rbl) at=t_strobe
 meas tran rref_start find v(xreplica.rref) at=t_sample
 meas tran rref_end find v(xreplica.rref) at=t_strobe
-let rbl_mv = 1000*(rbl_droop_mv - rbl_end)
+let rbl_mv = 1000*(rbl_start - rbl_end)
 let rref_mv = 1000*(rref_start - rref_end)
 echo "rbl_droop_mv = $&rbl_mv"
 echo "rref_droop_mv = $&rref_mv"

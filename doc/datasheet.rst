@@ -136,6 +136,35 @@ Every row of the specification is listed below with its worst figure over the co
 
 The array's hold current from vdda and the isolation junctions' current from vdd are given apart, as the standby bench prints them. Open items and rows not yet met are listed, with their best figures and reasons, in signoff/pending.
 
+Calibration on transistors
+--------------------------
+
+The cal_trial bench runs the bias block, the replica and the routed gw_cal as kit cells on the array's well load from reset through the first trial. At tt, 105 C (schematic, commit 5923149, 36 CPU-minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Clamp release to the first release of the lines
+     - 1020 ns
+   * - Release to sample
+     - 20.1 ns
+   * - Release to strobe (window)
+     - 1000 ns
+   * - Strobe rise to the droop decision
+     - 0.65 ns
+   * - Strobe fall to the trip decision
+     - 0.54 ns
+   * - rbl and rref droop over the window at code 7
+     - 6.32 and 6.71 mV
+   * - Decisions
+     - not leaky, resolved
+   * - Code of the second trial
+     - 3
+
+Both decisions settle within a nanosecond, and gw_cal captures them a whole clock period later. ``make calibrate`` runs the same circuit to done at tt, ss and ff, 105 C, but a run takes about 130 CPU-minutes, and none has finished. The chosen codes and times to done come from the rtl bench and the model.
+
 Model
 -----
 

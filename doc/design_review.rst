@@ -124,8 +124,8 @@ Calibration and sequencing cases
      - medium
      - If the comparator strobe and the logic's capture share one edge, each trial reads the previous decision.
      - gw_dcmp decides on the strobe's rise, within 0.31 to 1.19 ns in the droop runs at tt, ss and ff, and the logic captures leaky one clk later.
-     - The rtl bench gives its replica model a 1.2 ns decision delay and starts each latch on the wrong decision, so a capture on the strobe edge fails. One trial of gw_cal with the transistor replica has not been run.
-     - partly
+     - The rtl bench gives its replica model a 1.2 ns decision delay and starts each latch on the wrong decision, so a capture on the strobe edge fails. cal_trial runs the first trial of the routed gw_cal against the transistor replica and gw_dcmp on the regulated well: at tt, 105 C the droop latch decides 0.65 ns after the strobe rises and the trip latch 0.54 ns after it falls, both captured 20 ns later, and the logic moves from code 7 to code 3 on the pass (schematic, commit 5923149). A whole calibration on transistors has not finished (make calibrate).
+     - yes
 
 Review of the first landed circuit
 ----------------------------------
