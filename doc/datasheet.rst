@@ -130,7 +130,7 @@ Stopping the clock
 Results
 -------
 
-Every row of the specification is listed below with its worst figure over the corners that the row names. The corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V, R and C high), ff (105 C, 1.98 V, R and C low), sf (105 C, 1.98 V) and fs (-40 C, 1.62 V), each with the dose model at its higher level (edge threshold lowered by 200 mV). A row that sets its own temperature or code names it in the corner column. "Schematic, extracted column" means that every bit column is the extracted layout and every other block its schematic with estimated wire loads.
+Every row of the specification is listed below with its worst figure over the corners that the row names. The corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V, R and C high), ff (105 C, 1.98 V, R and C low), sf (105 C, 1.98 V) and fs (-40 C, 1.62 V), each with the dose model at its higher level (edge threshold lowered by 200 mV). A row that sets its own temperature or code names it in the corner column. "Schematic, extracted column" means that every bit column is the extracted layout and every other block its schematic with estimated wire loads. The standby row simulates the routed gw_cal as kit cells, started in its done state at code 15, with cal_en high. The function, bitline and access rows hold cal_en low and tie gw_cal's outputs at that done state with kit tie cells, because gw_cal does not act there and the routed logic adds about 60% to a macro run.
 
 .. include:: results_table.rst
 

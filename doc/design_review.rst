@@ -200,8 +200,8 @@ The landed netlists were read block by block, and the short benches were run at 
      - margin
      - CI took 83 minutes before the drawn column, the model and the logic.
      - The macro decks start without an operating point, bypass quiet devices and read standby over 0.6 us; saoff steps at 50 ps; settle solves with KLU at a 1 ns step bound, ends 3.3 us after release and loads the well with the array's junctions as two devices instead of an extracted column; the drawn column's sign-off runs beside the macro's.
-     - .ci/run prints its wall time and each run's CPU time. The CI run of commit d167ba4 took 52 min 38 s with five workers, about 230 CPU-minutes of simulation (function 123, settle 44).
-     - yes
+     - .ci/run prints its wall time and each run's CPU time. The CI run of commit d167ba4 took 52 min 38 s with five workers, about 230 CPU-minutes of simulation (function 123, settle 44). With the routed calibration logic in standby, the model, the logic and the flow, the CI run of commit 2eb4e3d took 72 min 56 s, over 60 (ci_time in signoff/pending), although func, bldiff and access simulate the macro with gw_cal tied at its done state.
+     - yes, open
    * - L11
      - low
      - With KLU the macro's operating point left every cell at q = qb, drawing about 1 mA from vdda.
