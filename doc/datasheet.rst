@@ -93,7 +93,7 @@ Operation
 ---------
 
 Power-up
-    Hold rst_n low while vdd ramps, and never let vref lead vdd. With vdd at 0 the divider pulls the well toward vref. In the power-up bench a vref that leads vdd by 0.9 us lifts the well 0.18 V (ss, -40 C) to 0.26 V (ff, 105 C) above vss before the clock starts. Raise rst_n and bias_en with the clock running. A flop clocked by clk releases the clamp two cycles after it has seen both high.
+    Hold rst_n low while vdd ramps, and never let vref lead vdd. With vdd at 0 the divider pulls the well toward vref. In the power-up bench a vref that leads vdd by 0.9 us lifts the well 0.14 V above vss at ss, -40 C, 1.62 V before the clock starts (circuits of commit dcfe683), and 0.26 V at ff, 105 C on the first pump. Raise rst_n and bias_en with the clock running. A flop clocked by clk releases the clamp two cycles after it has seen both high.
 
 Calibration
     With cal_en high, gw_cal starts its search once the clamp is released, and starts again from the first trial if the clamp closes before done. Each trial sets a code, waits for the well to reach it, precharges the replica line (rbl) and the reference line (rref) in the last two cycles of the wait, and releases them for a 1 us window. The replica comparator (gw_dcmp) stores the line difference one cycle after the release and compares the change since then at the end of the window. A leaky result raises the code and a pass lowers it. The trials test codes whose lower bits are all ones (7, then 3 or 11, then 1, 5, 9 or 13, then the last bit), so four trials resolve every code from 0 to 15.
@@ -122,7 +122,7 @@ Code steps
     A step toward more reverse bias is pumped, and a step toward 0 V is lifted only by the divider current and the array's leakage. At ss, -40 C, 1.62 V the well moves from code 0 to 15 in 1.68 us and from 15 to 0 in 4.41 us, and a one-code step toward 0 V takes 79 ns (code-step bench, schematic, circuits of commit dcfe683). If you change code_in while the macro runs, wait that long before you rely on the new level.
 
 Normal access
-    Inputs are registered on clk rise. A write enables the write drivers of the whole word in the high phase. A read lets the selected cells discharge one bitline in the high phase. On clk fall the word line falls, the isolation gates open, the sense amplifiers fire, and dout changes within the read access time of the table below. dout holds its value until the next read.
+    Inputs are registered on clk rise. A write enables the write drivers of the whole word in the high phase. A read lets the selected cells discharge one bitline in the high phase. On clk fall the word line falls, the isolation gates turn off, the sense amplifiers fire, and dout changes within the read access time of the table below. dout holds its value until the next read.
 
 Stopping the clock
     The pump runs only while clk runs. Bring bias_en low before you stop clk, because the clamp closes on bias_en without a clock, within 55 ns and with up to 0.55 mA of clamp current. With the clock stopped, raising bias_en leaves the clamp closed until the clock runs again. If the clock stops with the clamp open, the divider lifts the well through 0 V in a few microseconds and forward-biases the cell junctions. A code chosen by gw_cal is kept while bias_en is low, and the well returns to it when bias_en rises again.
@@ -134,7 +134,7 @@ Every row of the specification is listed below with its worst figure over the co
 
 .. include:: results_table.rst
 
-The array's hold current from vdda and the isolation junctions' current from vdd are given apart, as the standby bench prints them. Open items and rows not yet met are listed, with their best figures and reasons, in signoff/pending.
+The standby current in that run splits into 36.8 uA from vdd, which carries the periphery, the pump and the isolation junctions, 1.26 uA from vref (the divider), and 0.11 uA that flows back into vdda. Open items and rows not yet met are listed, with their best figures and reasons, in signoff/pending.
 
 Calibration on transistors
 --------------------------
