@@ -11,7 +11,7 @@ REPLICA_NETS = --columns 1 --rows 16 --tag replica --bl 'xmacro.xreplica.rbl' --
 DROOP_NETS = --tag replica --q 'xreplica{col}.q{row}' --qb 'xreplica{col}.qb{row}' --bl 'xreplica{col}.rbl' \
 	--blb 'xreplica{col}.rbl' --wl vss --vss vss --vpw 'vpw{col}'
 
-.PHONY: all func check test signoff generated layout extract powerup crossings cellmargin rtl flow cal_netlist calibrate plots results model-sweep
+.PHONY: all func check test signoff generated layout extract powerup crossings cellmargin rtl rtl-gates flow cal_netlist calibrate plots results model-sweep
 
 all: func
 
@@ -38,6 +38,10 @@ doc/gw_bitcol.png: build/layout/gw_bitcol.gds layout/render.py
 # calibration logic benches in Icarus
 rtl:
 	bash logic/run_rtl.sh
+
+# the same benches on the routed gate netlist with the kit's cell models
+rtl-gates:
+	bash logic/run_rtl.sh --gates
 
 # tests, then the whole sign-off
 check: test signoff

@@ -193,4 +193,4 @@ Run both Icarus benches from the project root with ``make rtl`` (or ``bash logic
 
 The planted fault ``tests/faults/search_bit.patch`` moves the trial-bit mask one place down. ``tests/test_rtl.py`` applies it to a copy and expects failures, and also checks that the clean design passes and that a missing or truncated design, a missing simulator or a missing figure line stops the runner.
 
-The figures in this page come from the RTL in Icarus Verilog 13 (``bash logic/run_rtl.sh`` on commit e82c86c). This bench has not been run on the routed netlist. The routed netlist runs to done in Icarus with the kit's cell models in ``tools/cal_state.py``, and its first trial runs on transistors against the replica in the cal_trial bench.
+The figures in this page come from the RTL in Icarus Verilog 13 (``bash logic/run_rtl.sh`` on commit e82c86c). ``make rtl-gates`` (``bash logic/run_rtl.sh --gates``) runs both benches on the routed gate netlist ``cells/gw_cal.v`` with the kit's functional cell models, and on commit 2eb4e3d's netlist it also gives 27 cases with no failure and no unknown output. The first trial of the routed netlist runs on transistors against the replica in the cal_trial bench.

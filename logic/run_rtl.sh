@@ -9,6 +9,18 @@ done
 root=$(pwd)
 out=${SIGNOFF_DIR:-$root/build/logic}
 design=$root/logic/gw_cal.sv
+sources=("$design")
+defines=()
+
+# run the routed gate netlist with the kit's cell models instead, with --gates
+if [ "${1:-}" = "--gates" ]; then
+  design=$root/cells/gw_cal.v
+  kit=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+  [ -s "$kit/sky130_fd_sc_hd.v" ] || { echo "error: no kit cell models in $kit"; exit 1; }
+  sources=("$design" "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v")
+  defines=(-DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY=#0.1)
+  out=$out/gates
+fi
 [ -s "$design" ] || { echo "error: $design is missing or empty"; exit 1; }
 mkdir -p "$out"
 
@@ -16,7 +28,7 @@ mkdir -p "$out"
 run_bench() {
   local name=$1
   echo "compile $name"
-  if ! iverilog -g2012 -Wall -Wno-timescale -o "$out/$name.vvp" "$root/logic/tb/$name.sv" "$design" \
+  if ! iverilog -g2012 -Wall -Wno-timescale "${defines[@]}" -o "$out/$name.vvp" "$root/logic/tb/$name.sv" "${sources[@]}" \
       > "$out/$name.compile.log" 2>&1; then
     cat "$out/$name.compile.log"
     echo "error: $name does not compile"

@@ -110,3 +110,14 @@ def test_missing_simulator_fails(tmp_path):
     assert done.returncode != 0
     assert "iverilog is not on PATH" in done.stdout
     assert figures == {}
+
+
+def test_routed_netlist_passes_the_same_benches(tmp_path):
+    print("the routed gate netlist with the kit's cell models gives no failure and no unknown output")
+    environment = {"SIGNOFF_DIR": str(tmp_path / "out"), "PATH": os.environ["PATH"],
+                   "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")}
+    done = subprocess.run(["/bin/bash", RUNNER, "--gates"], cwd=ROOT, env=environment, capture_output=True, text=True,
+                          timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert last_figure_lines(done.stdout) == ["failures = 0", "reset_unknown_outputs = 0"]
+    assert re.search(r"^27 cases run$", done.stdout, re.M)

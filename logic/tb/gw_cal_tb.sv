@@ -157,6 +157,26 @@ module gw_cal_tb;
   int strobe_rise_cycle = -1000;
   int strobe_fall_cycle = -1000;
 
+  // read the waits and the window
+  // The routed netlist keeps no parameters, so a gate-level run takes the defaults of logic/gw_cal.sv.
+`ifdef GATE_LEVEL
+  function automatic int window_cycles();
+    return 50;
+  endfunction
+
+  function automatic int wait_cycles(input int window);
+    case (window)
+      1: return 50;
+      2: return 40;
+      3: return 20;
+      default: return 10;
+    endcase
+  endfunction
+`else
+  function automatic int window_cycles();
+    return dut.WINDOW_CYCLES;
+  endfunction
+
   function automatic int wait_cycles(input int window);
     case (window)
       1: return dut.WAIT_CYCLES_1;
@@ -166,6 +186,7 @@ module gw_cal_tb;
       default: return dut.WAIT_CYCLES_5;
     endcase
   endfunction
+`endif
 
   always @(negedge replica_pre_b)
     if (active && replica_pre_b === 1'b0)
@@ -201,9 +222,9 @@ module gw_cal_tb;
   always @(posedge replica_strobe)
     if (active && replica_strobe === 1'b1) begin
       strobe_rise_cycle = cycle;
-      if (cycle - release_cycle != dut.WINDOW_CYCLES)
+      if (cycle - release_cycle != window_cycles())
         fail($sformatf("window %0d: strobe rose %0d cycles after release, expected %0d",
-                       windows, cycle - release_cycle, dut.WINDOW_CYCLES));
+                       windows, cycle - release_cycle, window_cycles()));
       if (replica_enable !== 1'b1 || replica_sample !== 1'b1 || replica_pre_b !== 1'b1)
         fail($sformatf("window %0d: strobe rose with enable %b, sample %b, pre_b %b",
                        windows, replica_enable, replica_sample, replica_pre_b));
@@ -393,7 +414,7 @@ module gw_cal_tb;
     if (in_window)
       cycles(20);
     else
-      cycles(dut.WINDOW_CYCLES + 3);
+      cycles(window_cycles() + 3);
     cycles(5);
     @(negedge clk);
     if (how == "bias_en")

@@ -68,6 +68,7 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, Python 3 with
 | `make check` | runs the Python tests, draws the column, then runs `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the bit column into `build/layout/gw_bitcol.gds` |
 | `make rtl` | runs gw_cal's self-checking Icarus bench and its reset test |
+| `make rtl-gates` | runs the same benches on the routed gate netlist with the kit's cell models |
 | `make flow` | runs the kit's stock OpenROAD flow on gw_cal and prints its routed DRC violations and worst slacks |
 | `make cal_netlist` | copies the routed gate netlist into `cells/gw_cal.v` and writes its kit-cell SPICE netlist |
 | `make calibrate` | runs a whole calibration on transistors (bias block, replica and routed gw_cal on the array's well load) at tt, ss and ff, 105 C |
