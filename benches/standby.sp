@@ -19,6 +19,7 @@ xmacro clk ce we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7
 
 .option klu bypass=1
 .save v(vpw) v(vdd) i(vvdd) i(vvdda) i(vvref) v(done) v(code_out0) v(code_out1) v(code_out2) v(code_out3)
+.save v(xmacro.replica_enable) v(xmacro.replica_sample) v(xmacro.replica_strobe) v(xmacro.xcal.state_clock)
 
 .control
 set num_threads=1
@@ -48,6 +49,17 @@ meas tran code_level3 min v(code_out3) from=200n to=800n
 let high = 0.8*supply_level
 if done_level < high or code_level0 < high or code_level1 < high or code_level2 < high or code_level3 < high
   echo "Error: calibration left its done state at code 15"
+  quit 1
+end
+
+* replica idle and the search's clock gated off
+meas tran enable_level max v(xmacro.replica_enable) from=200n to=800n
+meas tran sample_level max v(xmacro.replica_sample) from=200n to=800n
+meas tran strobe_level max v(xmacro.replica_strobe) from=200n to=800n
+meas tran state_clock_level max v(xmacro.xcal.state_clock) from=200n to=800n
+let low = 0.2*supply_level
+if enable_level > low or sample_level > low or strobe_level > low or state_clock_level > low
+  echo "Error: the replica or the search clock ran after done"
   quit 1
 end
 let i_ua = -1e6 * (i_vdd + i_vdda + i_vref)
