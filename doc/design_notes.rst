@@ -338,7 +338,7 @@ Routed calibration logic slowed the macro benches
     With the routed gw_cal (206 kit cells, 2,004 devices) in gw_macro, the standby run at tt grew from about 9 to 19 CPU-minutes (on a loaded machine) and from 3.9 to 5.0 GB, because each kit device instance carries its own model copy. Five macro runs at once would no longer fit in memory, and CI would pass 60 minutes. gw_cal acts only in standby, where it starts in its done state, so func, bldiff and access now simulate ``cells/gw_macro_idle.spice``, which ``tools/macro_idle.py`` writes from gw_macro with the gw_cal instance replaced by kit tie cells at its done state (code 15, every flag and replica control low). standby keeps the whole gw_macro with the routed logic.
 
 Done state of gw_cal lost at the first point
-    The first standby run with the routed gw_cal gave 57.1 uA against 40. Only the storage nodes of gw_cal's flops had initial conditions, and every other node started at 0 V, so the buffered reset and the flops' clock inverters started low and rewrote the state within 0.5 ns. The search then ran with its clock and the replica preamplifiers on, while done and the code still read high, and gw_cal alone drew 27 uA. ``tools/cal_state.py`` now sets every inner node of gw_cal (each flop's master, slave and clock inverters, and every cell output) to its level in a gate-level run to done, and the same run of gw_cal alone draws 8.8 uA. standby then gave 37.96 uA (``signoff sim signoff/grudge_well.toml standby --corner tt``, commit f2cb309). done and code_out still read high with the state lost, so standby now also fails when replica_enable, replica_sample, replica_strobe or gw_cal's gated clock rises after its start. With the old initial conditions the bench stops on that check, and with the new ones it passes at 37.96 uA (commit 3aaa4c4 with the check, on a copy holding the old initial conditions and on the project itself).
+    The first standby run with the routed gw_cal gave 57.1 uA against 40. Only the storage nodes of gw_cal's flops had initial conditions, and every other node started at 0 V, so the buffered reset and the flops' clock inverters started low and rewrote the state within 0.5 ns. The search then ran with its clock and the replica preamplifiers on, while done and the code still read high, and gw_cal alone drew 27 uA. ``tools/cal_state.py`` now sets every inner node of gw_cal (each flop's master, slave and clock inverters, and every cell output) to its level in a gate-level run to done, and the same run of gw_cal alone draws 8.8 uA. standby then gave 37.96 uA (``signoff sim signoff/grudge_well.toml standby --corner tt``, commit f2cb309). done and code_out still read high with the state lost, so standby now also fails when replica_enable, replica_sample, replica_strobe or gw_cal's gated clock rises after its start. With the old initial conditions the bench stops on that check, and with the new ones it passes at 37.96 uA (the standby deck of commit 5913a77, on a copy holding the old initial conditions and on the project itself).
 
 Crossings
 ---------
