@@ -134,7 +134,7 @@ Every row of the specification is listed below with its worst figure over the co
 
 .. include:: results_table.rst
 
-The standby current in that run splits into 36.8 uA from vdd, which carries the periphery, the pump and the isolation junctions, 1.26 uA from vref (the divider), and 0.11 uA that flows back into vdda. Open items and rows not yet met are listed, with their best figures and reasons, in signoff/pending.
+The standby current in that run splits into 36.8 uA from vdd, which carries the periphery, the pump and the isolation junctions, 1.26 uA from vref (the divider), and 0.11 uA that flows back into vdda. The drawn bit column is 32.4 by 154.3 um (5,004 um2). In the same CI run it passed DRC, LVS and extraction in its own configuration, and LVS caught the planted open deep n-well. Open items and rows not yet met are listed, with their best figures and reasons, in signoff/pending.
 
 Calibration on transistors
 --------------------------
