@@ -119,7 +119,7 @@ Calibration
      - 2.06 us
 
 Code steps
-    A step toward more reverse bias is pumped, and a step toward 0 V is lifted only by the divider current and the array's leakage. At ss, -40 C, 1.62 V the well moves from code 0 to 15 in 1.68 us and from 15 to 0 in 4.41 us, and a one-code step toward 0 V takes 79 ns (code-step bench, schematic, circuits of commit dcfe683). If you change code_in while the macro runs, wait that long before you rely on the new level.
+    A step toward more reverse bias is pumped, and a step toward 0 V is lifted only by the divider current and the array's leakage. At ss, -40 C, 1.62 V the well moves from code 0 to 15 in 1.68 us and from 15 to 0 in 4.41 us, and a one-code step toward 0 V takes 79 ns. At ff, 105 C, 1.62 V these take 2.06 us, 2.89 us and 4 ns (code-step bench, schematic, circuits of commit dcfe683). If you change code_in while the macro runs, wait that long before you rely on the new level.
 
 Normal access
     Inputs are registered on clk rise. A write enables the write drivers of the whole word in the high phase. A read lets the selected cells discharge one bitline in the high phase. On clk fall the word line falls, the isolation gates turn off, the sense amplifiers fire, and dout changes within the read access time of the table below. dout holds its value until the next read.

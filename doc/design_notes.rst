@@ -483,28 +483,37 @@ The code-step bench (``benches/codestep.sp``, also under ``make powerup``) start
 
 A step toward 0 V is slow when cold, because only the divider current and the array's leakage lift the well once the comparator stops the pump. A one-code step takes tens of nanoseconds because the band is wider than most of the step.
 
-The ss case was run again on the cross-coupled pump and the 25 kohm divider unit (``signoff sim signoff/grudge_well.toml powerup codestep --corner ss``, circuits of commit dcfe683, schematic). The ff case was not run again.
+Both cases were run again on the cross-coupled pump and the 25 kohm divider unit (``signoff sim signoff/grudge_well.toml powerup codestep --corner ss`` on the circuits of commit dcfe683, and ``codestep --corner ff --at vdd=1.62`` on commit 3aaa4c4, whose bias block is the same; schematic). powerup was not run again at ff.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - ss, -40 C, 1.62 V
+     - ff, 105 C, 1.62 V
    * - Code 0 to 15 (us)
      - 1.68
+     - 2.06
    * - Code 15 to 0 (us)
      - 4.41
+     - 2.89
    * - Code 0 to 1 (ns)
      - 0, the well was already inside the code 1 band
+     - 63
    * - Code 1 to 0 (ns)
      - 79
-   * - Well past the target, 0 to 15 (mV)
-     - 6.0 below
+     - 4
+   * - Well past the target, 0 to 15 and 15 to 0 (mV)
+     - 6.0 below, none above
+     - 2.0 below, 6.0 above
    * - Well above vss before the clock, vref leading vdd (V)
      - 0.141
+     - not run
    * - Settle to within 25 mV of -0.6 V from the clock start (us)
      - 1.73
+     - not run
    * - Peak clamp current (uA) and bias_en fall to the well within 25 mV of vss (ns)
      - 551 and 55.9
+     - not run
 
-The longer divider resistors carry less current, so the step toward 0 V slowed from 2.99 to 4.41 us (about 0.11 V/us). The calibration's second wait of 0.8 us covers a four-code step toward 0 V only at about 0.17 V/us, so at -40 C the well is still rising when that window opens. At -40 C the reference is not resolved in the first window and the search ends there, so the shortfall matters only where the array's leakage helps lift the well. The first run also stopped on a fault of the bench's own: a step that starts inside its new band left no exit from the band to measure. The bench now counts such a step as taking no time.
+The longer divider resistors carry less current, so at ss the step toward 0 V slowed from 2.99 to 4.41 us (about 0.11 V/us). At ff, 105 C the array's leakage helps lift the well, and the same step takes 2.89 us (about 0.17 V/us). The calibration's second wait of 0.8 us covers a four-code step toward 0 V at that hot rate, with little margin, while at -40 C the well is still rising when that window opens. At -40 C the reference is not resolved in the first window and the search ends there, so the cold shortfall does not reach a second trial. The first run also stopped on a fault of the bench's own: a step that starts inside its new band left no exit from the band to measure. The bench now counts such a step as taking no time.

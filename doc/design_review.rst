@@ -182,7 +182,7 @@ The landed netlists were read block by block, and the short benches were run at 
      - medium
      - A step to less reverse bias is lifted only by the divider current, about 0.2 V/us, close to the planned trial waits.
      - The trial waits of the calibration logic are set from the measured step times.
-     - codestep steps the code 0 to 15, 15 to 0 and one LSB each way on the bias block with gw_ctrl (make powerup, outside CI). On the final pump and divider at ss, -40 C, 1.62 V, 0 to 15 takes 1.68 us and 15 to 0 takes 4.41 us (0.11 V/us, circuits of commit dcfe683, schematic). gw_cal keeps the planned waits of 1.0, 0.8, 0.4 and 0.2 us, because the fifth-window path already takes 391 of the 400 cycles. A four-code step toward 0 V needs about 1.2 us at that rate, so the second window opens with the well still rising when cold. The hot step was not run again (pump_reruns in signoff/pending), and the rtl bench models the steps at the first pump's rates.
+     - codestep steps the code 0 to 15, 15 to 0 and one LSB each way on the bias block with gw_ctrl (make powerup, outside CI). On the final pump and divider at ss, -40 C, 1.62 V, 0 to 15 takes 1.68 us and 15 to 0 takes 4.41 us (0.11 V/us, circuits of commit dcfe683, schematic). gw_cal keeps the planned waits of 1.0, 0.8, 0.4 and 0.2 us, because the fifth-window path already takes 391 of the 400 cycles. At ff, 105 C, 1.62 V the same step takes 2.89 us (0.17 V/us, commit 3aaa4c4), so a four-code step toward 0 V needs about 0.77 us against the 0.8 us wait. Cold it needs about 1.2 us, but there the search ends after its first window. The rtl bench models the steps at the first pump's rates (pump_reruns in signoff/pending).
      - partly
    * - L8
      - margin
