@@ -4,12 +4,17 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
 MODEL_DIR = Path(__file__).resolve().parent
 ROOT = MODEL_DIR.parent
+
+# read 'name = number' lines as the droop bench's search does
+sys.path.insert(0, str(ROOT / "benches"))
+from droop_search import figures  # noqa: E402,F401
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -24,17 +29,6 @@ def value(text):
     if not match:
         raise SpiceError(f"'{text}' is not a SPICE number")
     return float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
-
-
-def figures(text):
-    """{name: value} of every 'name = number' line; a later line wins."""
-    found = {}
-    for name, number in re.findall(r"(?m)^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", text):
-        if re.fullmatch(NUMBER, number):
-            found[name] = float(number)
-        else:
-            found.pop(name, None)
-    return found
 
 
 def need(found, name, source="the log"):
