@@ -403,8 +403,10 @@ def main():
             report(f"cin_{group}_ff", max(farads[pin] for pin in pins) * 1e15)
 
         # setup and hold to clk rise
-        for name, number in setup_hold(runner).items():
-            report(name, number)
+        # --at timing=0 leaves the search out, for a capacitance-only run at a corner.
+        if float(os.environ.get("SIGNOFF_TIMING") or 1) != 0:
+            for name, number in setup_hold(runner).items():
+                report(name, number)
         print(f"ctrl_pins: {runner.count} runs, {time.process_time() - started:.1f} s of own CPU", flush=True)
     except (BenchError, OSError, ValueError) as error:
         print(f"ctrl_pins: {error}", file=sys.stderr)
