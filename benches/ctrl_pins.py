@@ -274,6 +274,14 @@ class Runner:
 
 
 # input capacitance
+def group_worst(farads):
+    """{group: the largest capacitance of its pins}; every pin must be there."""
+    missing = [pin for pin in PINS if pin not in farads]
+    if missing:
+        raise BenchError(f"no capacitance for {', '.join(missing)}")
+    return {group: max(farads[pin] for pin in pins) for group, pins in GROUPS.items()}
+
+
 def capacitance(runner):
     vdd = runner.vdd
     sources, windows = [], {}
@@ -398,9 +406,8 @@ def main():
               flush=True)
 
         # input capacitance, the larger of the two edges, worst pin of each group
-        farads = capacitance(runner)
-        for group, pins in GROUPS.items():
-            report(f"cin_{group}_ff", max(farads[pin] for pin in pins) * 1e15)
+        for group, farads in group_worst(capacitance(runner)).items():
+            report(f"cin_{group}_ff", farads * 1e15)
 
         # setup and hold to clk rise
         # --at timing=0 leaves the search out, for a capacitance-only run at a corner.

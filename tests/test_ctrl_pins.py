@@ -123,3 +123,33 @@ def test_bench_needs_signoff(monkeypatch):
     print("the bench stops outside signoff")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert ctrl_pins.main() == 1
+
+
+def test_group_worst_in_both_orders():
+    print("the largest pin of a group is taken whichever bit it is")
+    base = {pin: 1e-15 for pin in ctrl_pins.PINS}
+    for pin in ("addr0", "addr3"):
+        farads = dict(base, **{pin: 2e-15})
+        assert ctrl_pins.group_worst(farads)["addr"] == 2e-15
+        assert ctrl_pins.group_worst(farads)["din"] == 1e-15
+    with pytest.raises(ctrl_pins.BenchError):
+        ctrl_pins.group_worst({pin: 1e-15 for pin in ctrl_pins.PINS[1:]})
+
+
+def test_group_fails_on_any_output():
+    print("one late output fails its group, whichever output it is")
+    time_s = np.linspace(0, 70e-9, 7001)
+    edges = [30.05e-9, 50.05e-9]
+
+    def output(delay):
+        rise = np.clip((time_s - edges[0] - delay + 50e-12) / 100e-12, 0, 1)
+        fall = np.clip((time_s - edges[1] - delay + 50e-12) / 100e-12, 0, 1)
+        return (rise - fall) * 1.8
+
+    nodes = ctrl_pins.OUTPUTS["addr"]
+    nominal = {node: (400e-12, 400e-12) for node in nodes}
+    on_time = {"time": time_s, **{f"v({node})": output(400e-12) for node in nodes}}
+    assert ctrl_pins.judge_groups(on_time, ["addr"], edges, nominal, 1.8) == {"addr": True}
+    for late in (nodes[0], nodes[-1]):
+        wave = dict(on_time, **{f"v({late})": output(600e-12)})
+        assert ctrl_pins.judge_groups(wave, ["addr"], edges, nominal, 1.8) == {"addr": False}
