@@ -1,7 +1,7 @@
 gw_cal, the calibration search
 ==============================
 
-gw_cal chooses the well-bias code at start-up. It searches for the smallest code (0 to 15, code n targets -0.1 V - n x 33.3 mV) at which the replica column stops leaking, holds that code and asserts done. It is synthesisable SystemVerilog in ``logic/gw_cal.sv``, clocked on the rising edge of clk (50 MHz), with about 23 flip-flops and one latch.
+gw_cal chooses the well-bias code at start-up. It searches for the smallest code (0 to 15, code n targets -0.1 V - n x 33.3 mV) at which the replica column stops leaking, holds that code and asserts done. It is synthesisable SystemVerilog in ``logic/gw_cal.sv``, clocked on the rising edge of clk (50 MHz), with 23 flip-flops and one latch in the routed netlist.
 
 Ports
 -----
@@ -26,10 +26,10 @@ Ports
      - clamp-release flop of gw_ctrl, high once bias_en and rst_n were seen high
    * - leaky
      - in
-     - droop decision of gw_dcmp, valid about 1.2 ns after replica_strobe rises
+     - droop decision of gw_dcmp, valid 0.65 ns after replica_strobe rises (cal_trial at tt, 105 C, commit 5923149)
    * - resolved
      - in
-     - trip decision of gw_dcmp, valid about 1.2 ns after replica_strobe falls
+     - trip decision of gw_dcmp, valid 0.54 ns after replica_strobe falls (same run)
    * - code[3:0]
      - out
      - trial code during the search, the chosen code after done
@@ -187,7 +187,7 @@ Verification
 
 Run both Icarus benches from the project root with ``make rtl`` (or ``bash logic/run_rtl.sh``). The runner prints ``failures = N`` and ``reset_unknown_outputs = N`` last, and signoff runs it as the command bench ``rtl`` for the rows logic_bench and logic_reset. It exits non-zero when a bench does not compile, stops with an error, or leaves out its figure line.
 
-``logic/tb/gw_cal_tb.sv`` drives gw_cal through a model of the well and the replica. The well is clamped at 0 V until clamp_rel and then slews toward the code's target (0.245 mV/ns down and 0.167 mV/ns up, the slowest code steps measured on the first pump). The droop decision is leaky when the well's mean over the window sits more than half a step above the target of the case's passing code. Both decisions arrive 1.2 ns after their strobe edge and are held between strobes, and each case starts them on the wrong value, so a capture on the strobe edge itself fails. The bench runs 27 cases: a replica that passes from each code 0 to 15, one that never passes, two with an unresolved reference, bias_en falling in a wait, in a window and in the fifth window, rst_n pulsed in a wait and in a window, cal_en falling in a wait and in a window, and cal_en low. It checks the code of every window and the final code, done, cal_fail, the number of windows, the cycles to done, each edge of the table above, and that no output and no state clock edge follows done. Each failure is printed with its case.
+``logic/tb/gw_cal_tb.sv`` drives gw_cal through a model of the well and the replica. The well is clamped at 0 V until clamp_rel and then slews toward the code's target (0.245 mV/ns down and 0.167 mV/ns up, the slowest code steps measured on the first pump). The droop decision is leaky when the well's mean over the window sits more than half a step above the target of the case's passing code. Both decisions arrive 1.2 ns after their strobe edge, later than the 0.65 and 0.54 ns of the transistor run, and are held between strobes, and each case starts them on the wrong value, so a capture on the strobe edge itself fails. The bench runs 27 cases: a replica that passes from each code 0 to 15, one that never passes, two with an unresolved reference, bias_en falling in a wait, in a window and in the fifth window, rst_n pulsed in a wait and in a window, cal_en falling in a wait and in a window, and cal_en low. It checks the code of every window and the final code, done, cal_fail, the number of windows, the cycles to done, each edge of the table above, and that no output and no state clock edge follows done. Each failure is printed with its case.
 
 ``logic/tb/gw_cal_reset_tb.sv`` holds rst_n low with clk and the inputs unknown, then low, then high, and checks every output bit for X or Z there and in the 8 cycles after release with cal_en low and with cal_en high (21 checks of 13 bits).
 

@@ -2,7 +2,7 @@
 
 grudge-well is a 16-word by 16-bit SRAM macro on SKY130 that holds the configuration and fault log of a radiation-tolerant point-of-load power chip. Total ionizing dose opens an edge leakage path along the trench edge of every NMOS. The macro cuts that leakage with reverse body bias on the bit-cell NMOS, which sit in an isolated p-well (vpw) inside a deep n-well. An on-chip regulated charge pump holds the well at one of sixteen levels from -0.1 V to -0.6 V, and a replica column with a dynamic comparator tells how much bias the array needs (Clark 2008, "Total ionizing dose effects and area efficient mitigation for SRAM", section on NMOS reverse body bias).
 
-Every analog block is hand-written SPICE on the SKY130 kit and simulated in ngspice. The bit column is drawn with a Magic script from the kit's device generators, and every bench that holds a column simulates its extracted netlist. The calibration state machine gw_cal is SystemVerilog, placed and routed by the kit's stock OpenROAD flow, and returned to the macro as kit standard cells. A Python model of the cell leakage, the replica droop, the well and the calibration search takes its parameters from block simulations at each corner. The user guide is doc/datasheet.rst.
+Every analog block is hand-written SPICE on the SKY130 kit and simulated in ngspice. The bit column is drawn with a Magic script from the kit's device generators, and every bench that holds a column simulates its extracted netlist. The calibration state machine gw_cal is SystemVerilog, placed and routed by the kit's stock OpenROAD flow, and returned to the macro as kit standard cells. A Python model of the cell leakage, the replica droop, the well and the calibration search takes its parameters from block simulations at each corner. The user guide is the datasheet in doc/.
 
 ```
  addr[3:0] din[15:0] we ce clk                                   vref (1.2 V)
@@ -56,7 +56,7 @@ Figures from one .ci/run on a clean clone of commit 2eb4e3d (2026-12-21, SIGNOFF
 | column_bitline_differential | at least 120 mV | 1648 mV | ss temp=105 | met | extracted |
 <!-- results table: end -->
 
-Open items, with their reasons and best figures, are listed in `signoff/pending`, and CI prints that list. That CI run took 72 minutes, over the 60 that CI must stay under: the sign-off's rows took 57 minutes, with the standby run, which holds the routed calibration logic, running alone at their end, and its planted faults 15 more. The decks took about 230 CPU-minutes, 130 of them the five function runs, besides the model, logic and flow commands. Each whole-macro run holds about 3.8 GB, and the standby run 5.0 GB, so the Makefile runs five at once. The datasheet (doc/datasheet.rst) gives the operating sequence, the calibration timing, the model's sweeps and the limits of the models.
+Open items, with their reasons and best figures, are listed in `signoff/pending`, and CI prints that list. That CI run took 72 minutes, over the 60 that CI must stay under: the sign-off's rows took 57 minutes, with the standby run, which holds the routed calibration logic, running alone at their end, and its planted faults 15 more. The decks took about 230 CPU-minutes, 130 of them the five function runs, besides the model, logic and flow commands. A whole-macro run without the routed logic holds about 3.9 GB and the standby run, which holds it, 5.0 GB (standby at tt, recorded in the design notes under "Routed calibration logic slowed the macro benches"), so the Makefile runs five at once. The datasheet gives the operating sequence, the calibration timing, the model's figures and the limits of the models.
 
 ## Commands
 
@@ -79,32 +79,11 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, Python 3 with
 | `make crossings` | runs the short benches at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`) |
 | `make cellmargin` | runs read disturb at sf and write at fs over 30 mismatch seeds at both well levels |
 
-`.ci/run` installs what is missing, makes the Python environment in `build/venv`, runs `make check`, and prints each run's CPU time, `signoff/pending` and its own wall time. The last three targets are longer than CI allows, and their results are recorded in doc/design_notes.rst.
+`.ci/run` installs what is missing, makes the Python environment in `build/venv`, runs `make check`, and prints each run's CPU time, `signoff/pending` and its own wall time. The last three targets are longer than CI allows, and their results are recorded in the design notes.
 
-## Pins
+## Using the macro
 
-| Pin | Direction | Function |
-|---|---|---|
-| clk | in | 50 MHz clock; word lines rise on its rise, sensing starts on its fall |
-| ce, we | in | access enable and write enable, registered on clk rise |
-| addr[3:0], din[15:0] | in | word address and write data, registered on clk rise |
-| dout[15:0] | out | read data, held until the next read |
-| cal_en | in | 1 lets gw_cal choose the code after reset; 0 takes the code from code_in |
-| code_in[3:0] | in | bias code, code n targets -0.1 V - n x 33.3 mV |
-| bias_en | in | 0 clamps the well to vss (the 0 V reference state), 1 regulates it |
-| rst_n | in | asynchronous reset of gw_cal; the well is clamped while it is low |
-| done, cal_fail, code_out[3:0] | out | calibration finished; replica still leaky at code 15 while the reference is resolved; code in use |
-| vref | in | 1.2 V reference at the top of the well divider |
-| vdd, vdda, vss | supply | periphery, n-wells and deep n-well; cell PMOS sources and bitline precharge; ground |
-| vpw | out | well monitor, no load beyond a probe |
-
-## Operating the macro
-
-Hold rst_n low while vdd ramps, and never let vref lead vdd: with vdd at 0 the divider pulls the well toward vref, and in the power-up bench a vref that leads vdd by 0.9 us lifts the well 0.18 V (ss, -40 C) to 0.26 V (ff, 105 C) above vss before the clock starts. Raise rst_n and bias_en with the clock running. The clamp is released by a flop clocked by clk two cycles after it has seen both high, and from a well at 0 V the pump reaches its target within the settle time in the table.
-
-The pump runs only while clk runs. Bring bias_en low before you stop clk, because the clamp closes on bias_en without a clock, within 55 ns and with up to 0.55 mA of clamp current. With the clock stopped, raising bias_en leaves the clamp closed until the clock runs again. With the clock stopped and the clamp open, the divider lifts the well through 0 V in a few microseconds and forward-biases the cell junctions.
-
-Array hold leakage is the current of vdda. The isolation junctions of the deep n-well carry a current of vdd, which is not folded into the array figure.
+The datasheet in doc/ is the user guide. It gives the pins and their polarity, the operations, the power-up and calibration sequence, the timing, electrical and absolute maximum tables, and what to do in the special cases (a changed code, a stopped clock, access before done, cal_fail).
 
 ## Where things are
 
