@@ -5,7 +5,7 @@ grudge-well is a 16-word by 16-bit SRAM macro on SKY130 for the configuration an
 
 The supply range is 1.62 to 1.98 V and the temperature range -40 to 105 C. The macro is a transistor netlist of the kit's devices and standard cells. Its bit column is drawn, and the calibration logic is synthesised, placed and routed with the kit's stock flow.
 
-Every figure in this guide names the run that made it: the bench, the corner, the commit, and whether the array was the extracted column or the schematic. A figure that no bench gives yet is marked "not characterised".
+Every figure in this guide names the run that made it (the bench, the corner and the commit) and says whether it comes from the extracted column, the schematic, the model, the netlist or a calculation. A figure that no bench gives yet is marked "not characterised".
 
 Block diagram
 -------------
@@ -183,7 +183,7 @@ The operation of a cycle is set by ce and we at the rising edge of clk. The well
      - Nothing
      - As for the access given by ce and we
 
-The registers of we, addr and din are clocked only in cycles with ce high, so the last word read stays at dout through idle and write cycles. dout of a read made with the well clamped is valid at the cell level (see Access during calibration), but the array then leaks without its bias.
+The sense amplifiers fire only in read cycles, so the last word read stays at dout through idle and write cycles. The registers of we, addr and din are clocked only in cycles with ce high. dout of a read made with the well clamped is valid at the cell level (see Access during calibration), but the array then leaks without its bias.
 
 Power-up and calibration
 ------------------------
@@ -504,7 +504,7 @@ The macro is not drawn beyond the column. The table below is an estimate from th
      - Sum, before routing between the blocks
      - about 99,000
 
-The per-device areas (10 um2 for a 1.8 V device and 40 um2 for a 5 V device with its wiring) the 48 um2 resistor unit (0.35 by 23.8 um with its heads, on a 1.85 um pitch) and the 70% density of the kit cells outside gw_cal are assumptions. The kit-cell areas are the sums of the cells' sizes in the kit's library.
+The per-device areas (10 um2 for a 1.8 V device and 40 um2 for a 5 V device with its wiring), the 48 um2 resistor unit (0.35 by 23.8 um with its heads, on a 1.85 um pitch) and the 70% density of the kit cells outside gw_cal are assumptions. The kit-cell areas are the sums of the cells' sizes in the kit's library.
 
 Verification results
 --------------------
@@ -513,8 +513,7 @@ Every row of the specification is listed below with its worst figure over the co
 
 .. include:: results_table.rst
 
-In the same CI run the drawn column passed DRC, LVS and extraction in its own configuration, and LVS caught the planted open deep n-well. The calibration_yield row counts a seed as met when its code lies within one code of the model's target. At tt the target is 16 (no code meets it), so the seeds that hold code 15 there are counted as met although no calibration took place. Open items and rows not yet met are listed, with their best figures and reasons, in signoff/pending, which CI prints.
-
+In the same CI run the drawn column passed DRC, LVS and extraction in its own configuration, and LVS caught the planted open deep n-well. The calibration_yield row counts a seed as met when its code lies within one code of the model's target. At tt, ss and fs the target is 16 (no code meets it), so the seeds that hold code 15 there are counted as met although no calibration took place. Open items and rows not yet met are listed, with their best figures and reasons, in signoff/pending, which CI prints.
 
 Calibration on transistors
 --------------------------
