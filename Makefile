@@ -154,9 +154,10 @@ benches/dose_macro.spice: tools/dose_overlay.py cells/gw_bitcell.spice
 benches/dose_iread.spice: tools/dose_overlay.py cells/gw_bitcell.spice
 	$(PYTHON) tools/dose_overlay.py --out $@ --columns 1 --rows 1 --bl bl --blb blb --wl wl --q q --qb qb --vss vss --vpw vpw
 
+# two columns, one of each checkerboard phase
 benches/dose_leak.spice: tools/dose_overlay.py cells/gw_bitcell.spice
-	$(PYTHON) tools/dose_overlay.py --out $@ --bl 'xarray.xcol{col}.bl' --blb 'xarray.xcol{col}.blb' --wl 'wl{row}' \
-		--q 'xarray.xcol{col}.q{row}' --qb 'xarray.xcol{col}.qb{row}' --vss vss --vpw vpw
+	$(PYTHON) tools/dose_overlay.py --out $@ --columns 2 --bl 'xcol{col}.bl' --blb 'xcol{col}.blb' --wl 'wl{row}' \
+		--q 'xcol{col}.q{row}' --qb 'xcol{col}.qb{row}' --vss vss --vpw vpw
 
 # the leak bench's probe cell, which gives the split into parts
 benches/dose_leak_probe.spice: tools/dose_overlay.py cells/gw_bitcell.spice
