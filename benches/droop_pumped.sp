@@ -38,7 +38,8 @@ xbias clk phase code0 code1 code2 code3 clamp_rel vref vpw0 vdd vss gw_bias
 xpump_idle xbias.xpump.drive xbias.xpump.drive_b
 + xbias.xpump.xstate.a_1591_413# xbias.xpump.xstate.a_791_264# xbias.xpump.xstate.a_986_413# xbias.xpump.xstate.a_1150_159#
 + xbias.xpump.boost_a xbias.xpump.boost_b xbias.xpump.out_gate_a xbias.xpump.out_gate_b
-+ xbias.xpump.fly_a xbias.xpump.fly_b gw_pump_idle well={-0.1-code*0.5/15}
++ xbias.xpump.fly_a xbias.xpump.fly_b
++ xbias.xpump.open_a xbias.xpump.open_b xbias.xpump.kick_out_a xbias.xpump.kick_out_b xbias.xpump.kick_ground_a xbias.xpump.kick_ground_b xbias.xpump.plate_a xbias.xpump.plate_b gw_pump_idle well={-0.1-code*0.5/15}
 
 * well load of the array
 * The junctions are capacitors and off cell devices of the array's areas, as in the settle bench, because the kit's well diodes add numerical current.

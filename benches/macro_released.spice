@@ -14,6 +14,8 @@ xpump_idle xmacro.xbias.xpump.drive xmacro.xbias.xpump.drive_b
 + xmacro.xbias.xpump.xstate.a_1591_413# xmacro.xbias.xpump.xstate.a_791_264# xmacro.xbias.xpump.xstate.a_986_413# xmacro.xbias.xpump.xstate.a_1150_159#
 + xmacro.xbias.xpump.boost_a xmacro.xbias.xpump.boost_b
 + xmacro.xbias.xpump.out_gate_a xmacro.xbias.xpump.out_gate_b xmacro.xbias.xpump.fly_a xmacro.xbias.xpump.fly_b
++ xmacro.xbias.xpump.open_a xmacro.xbias.xpump.open_b xmacro.xbias.xpump.kick_out_a xmacro.xbias.xpump.kick_out_b
++ xmacro.xbias.xpump.kick_ground_a xmacro.xbias.xpump.kick_ground_b xmacro.xbias.xpump.plate_a xmacro.xbias.xpump.plate_b
 + gw_pump_idle well=-0.6
 
 * Supplies, reference and bitlines start at their levels, and the well at its code-15 target.

@@ -2,7 +2,8 @@
 * The boost, lift and flying nodes hang on capacitors alone, so an operating point would leave them wherever junction leakage puts them, up to vdd.
 * Each bench starts them as the pump's own cycle leaves them with drive low: side a precharged with its vss switch on, side b delivering with its output switch on.
 * Connect the ports to the pump's nodes by their hierarchical names, and give the well level that the bench starts from.
-.subckt gw_pump_idle drive drive_b slave slave_b master master_b boost_a boost_b out_gate_a out_gate_b fly_a fly_b well=0
+.subckt gw_pump_idle drive drive_b slave slave_b master master_b boost_a boost_b out_gate_a out_gate_b fly_a fly_b
++ open_a open_b kick_out_a kick_out_b kick_ground_a kick_ground_b plate_a plate_b well=0
 
 * hold the state flop at drive low, master and slave alike
 * The slave and master ports are the kit edfxbp_1's inner nodes a_1591_413#, a_791_264#, a_986_413# and a_1150_159#.
@@ -13,6 +14,19 @@
 .ic v(slave_b)=0
 .ic v(master)={vdd}
 .ic v(master_b)=0
+
+* start the phase gates and plate drivers at their levels for drive low
+* With the transient started from initial conditions, a kick net left at 0 V steps to vdd at the first
+* point and couples that step into its boosted gate. out_gate_b then started at well + 2 vdd, so side b's
+* output switch stayed on beside its vss switch at the first strokes and lifted the well by 0.2 V.
+.ic v(open_a)=0
+.ic v(open_b)={vdd}
+.ic v(kick_out_a)=0
+.ic v(kick_out_b)={vdd}
+.ic v(kick_ground_a)=0
+.ic v(kick_ground_b)={vdd}
+.ic v(plate_a)={vdd}
+.ic v(plate_b)=0
 
 * start each side in its own phase
 .ic v(boost_a)={-vdd}
