@@ -15,7 +15,7 @@ xmacro clk ce we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7
 .include macro_released.spice
 
 .option klu bypass=1
-.save v(clk) v(vpw) v(vdd) i(vvdda)
+.save v(clk) v(vpw) v(vdd) i(vvdd) i(vvdda) i(vvref)
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 .save v(xmacro.xarray.xcol0.bl) v(xmacro.xarray.xcol0.blb) v(xmacro.xarray.xcol0.q0) v(xmacro.xarray.xcol0.qb0)
@@ -32,6 +32,19 @@ tran 1n 1360n uic
 meas tran i_vdda_first find i(vvdda) at=10n
 let vdda_first_edge_ua = -1e6 * i_vdda_first
 echo "vdda_first_edge_ua = $&vdda_first_edge_ua"
+
+* supply current of the second write and read bursts, 16 cycles each at 50 MHz
+* The bursts of the complement run on a settled well. The bench's 16 output load buffers share vdd and are included.
+meas tran i_write_vdd avg i(vvdd) from=690n to=1010n
+meas tran i_write_vdda avg i(vvdda) from=690n to=1010n
+meas tran i_write_vref avg i(vvref) from=690n to=1010n
+meas tran i_read_vdd avg i(vvdd) from=1010n to=1330n
+meas tran i_read_vdda avg i(vvdda) from=1010n to=1330n
+meas tran i_read_vref avg i(vvref) from=1010n to=1330n
+let write_current_ua = -1e6 * (i_write_vdd + i_write_vdda + i_write_vref)
+let read_current_ua = -1e6 * (i_read_vdd + i_read_vdda + i_read_vref)
+echo "write_current_ua = $&write_current_ua"
+echo "read_current_ua = $&read_current_ua"
 
 * well during the run
 meas tran vpw_max max v(vpw) from=100n to=1300n

@@ -163,3 +163,30 @@ def test_every_deck_stops_after_its_last_cycle():
 def test_unknown_bench_fails():
     with pytest.raises(ValueError):
         macro_stimulus.cycles("nokit")
+
+
+def burst_window(deck_text, figure):
+    """(from, to) in ns of the avg measures that a supply-current figure of the func deck averages over."""
+    windows = set()
+    for supply in ("vdd", "vdda", "vref"):
+        found = re.search(rf"meas tran i_{figure}_{supply} avg i\(v{supply}\) from=([\d.]+)n to=([\d.]+)n", deck_text)
+        assert found, f"func.sp has no {figure} average of i(v{supply})"
+        windows.add((float(found.group(1)), float(found.group(2))))
+    assert len(windows) == 1, f"the {figure} averages use different windows {windows}"
+    return windows.pop()
+
+
+@pytest.mark.parametrize("figure, operation", [("write", "write"), ("read", "read")])
+def test_current_windows_hold_one_burst(figure, operation):
+    print(f"the {figure} current averages over 16 {operation} cycles of the complement and nothing else")
+    start, stop = burst_window((ROOT / "benches" / "func.sp").read_text(), figure)
+    inside = [op for cycle, (op, _, _) in enumerate(macro_stimulus.cycles())
+              if start <= macro_stimulus.rise_ns(cycle) < stop]
+    assert inside == [operation] * 16
+    assert stop - start == 16 * macro_stimulus.PERIOD_NS
+
+
+def test_current_window_missing_fails():
+    print("a deck without the read averages fails")
+    with pytest.raises(AssertionError):
+        burst_window("meas tran i_write_vdd avg i(vvdd) from=690n to=1010n\n", "read")
