@@ -1,7 +1,7 @@
 # grudge-well
 PYTHON ?= python3
 SIGNOFF ?= signoff
-# Each whole-macro run holds about 3.6 GB, so five at once fit in 24 GB.
+# Each whole-macro run holds about 3.9 GB and standby about 5 GB, so five at once fit in 24 GB.
 SIGNOFF_JOBS ?= 5
 CONFIG = signoff/grudge_well.toml
 ARRAY_NETS = --bl 'xmacro.xarray.xcol{col}.bl' --blb 'xmacro.xarray.xcol{col}.blb' --wl 'xmacro.wl{row}' \

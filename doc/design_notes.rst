@@ -29,7 +29,7 @@ Replica comparator kickback decided the result
     The 2.5 um2 input pair kicked the floating 22 fF lines down to 0.8 V at the strobe, and a 5 mV input flipped with the solver. PMOS sampling switches and a delayed fire were not enough. 10 fF MIM sampling capacitors on the comparator inputs and a tail held at vdd during reset fixed it, and raised C_RBL to about 33 fF.
 
 Replica droop bench with the dose devices at abstol 1e-18
-    With the edge devices in place, the replica bench stopped with "Timestep too small" on the edge devices' gate-shift sources at abstol 1e-18, at tt and at ss. The bench runs at abstol 1e-16 with gmin 1e-18, and below about 0.1 mV its integrated-current figure differs from the direct droop by 10 to 30%.
+    With the edge devices in place, the replica bench stopped with "Timestep too small" on the edge devices' gate-shift sources at abstol 1e-18, at tt and at ss. The bench was moved to abstol 1e-16 with gmin 1e-18, and below about 0.1 mV its integrated-current figure differed from the direct droop by 10 to 30%. It now runs at abstol 1e-17.
 
 Integrated replica current rang
     Holding the bitline with an ideal 0 V source made the trapezoidal integration ring. A 10 kohm series resistor and a baseline taken after the release step fixed it.

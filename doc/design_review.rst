@@ -31,8 +31,8 @@ Findings
    * - R3
      - high
      - At ss and fs, -40 C, 16 replica cells droop the bitline by under 1 uV in 1 us, below what gmin and vntol resolve, so no model can agree within 20%.
-     - Droop is RBL minus RREF from 10 ns after release, the replica bench runs with gmin and abstol of 1e-18, and under 1 mV the transistor figure is the integrated RBL current over C_RBL.
-     - The model bench (model/bench.py, row model_droop_agreement at every corner) compares the held-line current of the transistor replica over the window with the model's sum of every path onto rbl where the droop is under 1 mV, and prints the figure at gmin 1e-15 and 1e-18. At ss and fs, -40 C, the error is under 0.1% at both, although the droop itself doubles with gmin (model with schematic block runs, commit 1ae4f9e). The droop bench still runs at abstol 1e-16.
+     - Droop is RBL minus RREF from the sample (10 ns after release in the droop bench, one clk cycle after release in gw_cal and the model), the droop bench runs with gmin 1e-18 and abstol 1e-17, and under 1 mV the transistor figure is the integrated RBL current over C_RBL.
+     - The model bench (model/bench.py, row model_droop_agreement at every corner) compares the held-line current of the transistor replica over the window with the model's sum of every path onto rbl where the droop is under 1 mV, and prints the figure at gmin 1e-15 and 1e-18. At ss and fs, -40 C, the error is under 0.1% at both, although the droop itself doubles with gmin (model with schematic block runs, commit 1ae4f9e). The droop bench runs at abstol 1e-17.
      - yes
    * - R4
      - high
@@ -100,7 +100,7 @@ Calibration and sequencing cases
      - medium
      - At tt 105 C the reference droops only about 3.6 mV in the window. A release step of 3 mV lets a replica pass at 3.7 times the zero-dose leakage, so the search stops a few codes early on every die before any offset scatter.
      - Keep the release step just above the comparator's residual offset, and size the RREF leakers so that leakage plus step equals the twice-zero-dose droop at 105 C. The step is 3.6 mV with its source at vref/8. Auto-zero was not added, because a StrongARM has no linear phase in which to store its offset.
-     - Superseded by L2 and P2: the step is gone, and gw_dcmp stores the difference 10 ns after release. droop prints both lines and the stored difference.
+     - Superseded by L2 and P2: the step is gone, and gw_dcmp stores the difference at the sample, one clk cycle after release in gw_cal (10 ns in the droop bench). droop prints both lines and the stored difference.
      - yes
    * - C2
      - high
@@ -151,7 +151,7 @@ The landed netlists were read block by block, and the short benches were run at 
    * - L2
      - high
      - The replica compared access-device leakage with undosed leakers plus a fixed 3.5 mV step, so the search would choose code 4 at tt 105 C against a target of 11, and code 0 at ss and fs 105 C.
-     - The replica cells hang their supply and both bitlines on rbl, so the line carries the whole hold current. rref carries sixteen reference cells at zero bias. gw_dcmp stores the difference of two preamplifiers 10 ns after release and decides on its change (P2). A trip channel flags a reference that has not moved (P5).
+     - The replica cells hang their supply and both bitlines on rbl, so the line carries the whole hold current. rref carries twelve reference cells at zero bias. gw_dcmp stores the difference of two preamplifiers at the sample, one clk cycle after release (10 ns in the droop bench), and decides on its change (P2). A trip channel flags a reference that has not moved (P5).
      - droop at every corner at 105 C and at tt, 27 C prints both droops and the stored difference at codes 0, 7 and 15, the chosen and the target code, and resolved. Chosen against target code, with twelve reference cells: tt 7 against 10, ss 7 against 6, ff 10 against 11, sf 15 against 12, fs 5 against 5 (schematic with the drawn cell junctions). Every window at tt, 27 C reads resolved, which is wrong (P5). The chosen code is interpolated between codes 0, 7 and 15 (schematic). The model's search over 200 seeds chooses the target at ff, 105 C (11) but 15 against 12 at sf, 105 C, and its sweep (doc/model_sweep.rst) gives codes far from the target at 105 C at every corner, because the comparator's residual offset spans several codes there.
      - yes, open
    * - L3
@@ -245,13 +245,13 @@ Review of the changed plan
    * - P2
      - high
      - A comparator offset stored during precharge leaves the lines' reset noise and the release step in the decision, against about 1 mV a code near the target.
-     - gw_dcmp stores the preamplifier outputs on 50 fF capacitors 10 ns after release, and decides on the change since then.
+     - gw_dcmp stores the preamplifier outputs on 50 fF capacitors at the sample, one clk cycle after release (10 ns in the droop bench), and decides on the change since then.
      - droop prints both lines and the stored difference; dcmp_offset gives an offset sigma of 9.6 mV over 22 seeds at tt, 105 C, because the latch offset is divided only by a preamplifier gain of about 6, so it is pending. The model draws that offset, the stored residue and a .noise estimate of about 1.1 mV per seed, and its calibration_yield is 17.5% at ff and 15% at sf, 105 C, against the stretch row's 90% (model bench, commit 1ae4f9e).
      - yes, open
    * - P3
      - high
      - Enclosed-layout reference devices simulated as plain cells would make RREF about 4.3 times an undosed cell on silicon while the bench shows 2.
-     - Each reference NMOS is nfet_01v8 at 1.5 um with no dose device, with the drawn cell's junctions, sixteen cells on rref.
+     - Each reference NMOS is nfet_01v8 at 1.5 um with no dose device, with the drawn cell's junctions, twelve cells on rref.
      - droop prints the undosed and the reference cell current at every corner; gw_replica and gw_refcell carry the sizes.
      - yes
    * - P4
