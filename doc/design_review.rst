@@ -152,7 +152,7 @@ The landed netlists were read block by block, and the short benches were run at 
      - high
      - The replica compared access-device leakage with undosed leakers plus a fixed 3.5 mV step, so the search would choose code 4 at tt 105 C against a target of 11, and code 0 at ss and fs 105 C.
      - The replica cells hang their supply and both bitlines on rbl, so the line carries the whole hold current. rref carries twelve reference cells at zero bias. gw_dcmp stores the difference of two preamplifiers at the sample, one clk cycle after release (10 ns in the droop bench), and decides on its change (P2). A trip channel flags a reference that has not moved (P5).
-     - droop at every corner at 105 C and at tt, 27 C prints both droops and the stored difference at codes 0, 7 and 15, the chosen and the target code, and resolved. Chosen against target code, with twelve reference cells: tt 7 against 10, ss 7 against 6, ff 10 against 11, sf 15 against 12, fs 5 against 5 (schematic with the drawn cell junctions). Every window at tt, 27 C reads resolved, which is wrong (P5). The chosen code is interpolated between codes 0, 7 and 15 (schematic). The model's search over 200 seeds chooses the target at ff, 105 C (11) but 15 against 12 at sf, 105 C, and its sweep (doc/model_sweep.rst) gives codes far from the target at 105 C at every corner, because the comparator's residual offset spans several codes there.
+     - droop at every corner at 105 C and at tt, 27 C prints both droops and the stored difference at codes 0, 7 and 15, the chosen and the target code, and resolved. Chosen against target code, with twelve reference cells: tt 7 against 10, ss 7 against 6, ff 10 against 11, sf 15 against 12, fs 5 against 5 (schematic with the drawn cell junctions). Every window at tt, 27 C reads resolved, which is wrong (P5). The chosen code is interpolated between codes 0, 7 and 15 (schematic). The model's search over 200 seeds chooses the target at ff, 105 C (11) but 15 against 12 at sf, 105 C, and its sweep (the model sweep page) gives codes far from the target at 105 C at every corner, because the comparator's residual offset spans several codes there.
      - yes, open
    * - L3
      - high
@@ -221,7 +221,7 @@ The landed netlists were read block by block, and the short benches were run at 
      - settle; tests/test_settle_bench.py.
      - yes
 
-After the fixes, iread, leak, saoff, access, settle and droop were run again at the crossings (``make crossings`` and ``benches/crossings.toml``), and read disturb and write with 30 mismatch seeds at both well levels (``make cellmargin``). The tables and runs are in doc/design_notes.rst under Crossings. The one miss, settle at ss, -40 C, 1.62 V with resistors and capacitors low, was fixed with longer divider resistors. droop gave no code at that corner, and signoff/pending lists it under droop_abstol.
+After the fixes, iread, leak, saoff, access, settle and droop were run again at the crossings (``make crossings`` and ``benches/crossings.toml``), and read disturb and write with 30 mismatch seeds at both well levels (``make cellmargin``). The tables and runs are in the design notes under Crossings. The one miss, settle at ss, -40 C, 1.62 V with resistors and capacitors low, was fixed with longer divider resistors. droop gave no code at that corner, and the open items list it under droop_abstol.
 
 Review of the changed plan
 --------------------------
