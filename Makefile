@@ -116,7 +116,7 @@ STIMULI = $(foreach bench,func bldiff access standby,benches/$(bench)_stimulus.s
 
 OVERLAYS = $(foreach bench,macro iread leak leak_probe droop droop_cells pumped colread curves calibrate model_dosed model_read model_window,benches/dose_$(bench).spice)
 
-BOUNDS = benches/bound_settle.spice
+BOUNDS = benches/bound_settle.spice benches/bound_powerup.spice
 
 generated: $(STIMULI) $(OVERLAYS) $(BOUNDS) cells/gw_cal.spice benches/cal_done.spice cells/gw_macro_idle.spice
 
@@ -207,4 +207,9 @@ benches/dose_model_window.spice: tools/dose_overlay.py cells/gw_bitcell.spice
 # 1.8 V device bound and pump junctions of the settle bench
 benches/bound_settle.spice: tools/device_bound.py benches/settle.sp benches/ctrl_clock.spice $(wildcard cells/*.spice)
 	$(PYTHON) tools/device_bound.py --deck benches/settle.sp --instance xbias --instance xclock \
+		--forward xbias.xpump --forward xbias.xcmp --out $@
+
+# pump junctions of the power-up bench, with the clock running into the closed clamp
+benches/bound_powerup.spice: tools/device_bound.py benches/powerup.sp benches/bias_harness.spice $(wildcard cells/*.spice)
+	$(PYTHON) tools/device_bound.py --deck benches/powerup.sp --instance xbias \
 		--forward xbias.xpump --forward xbias.xcmp --out $@

@@ -6,7 +6,8 @@
 .param code=15
 .param target={-0.1-code*0.0333}
 .param t_vref=0.1u t_vdd=1u t_rst=2.5u t_clk=7.5u
-.param t_bias_off=9.5u t_clk_stop=9.8u t_bias_on=10.1u t_clk_restart=10.4u t_stop=12.5u
+.param t_bias_off=9.5u t_clk_stop=11.7u t_bias_on=12u t_clk_restart=12.3u t_stop=14.4u
+.param t_clamped={t_bias_off+100n}
 
 * reference first, then the supplies
 * vref leads vdd by 0.9 us, the order the operating notes forbid, so the bench bounds the well it leaves.
@@ -34,6 +35,7 @@ vcode_in3 code_in3_source vss pwl(0 0 {t_vdd} 0 {t_vdd+1u} {vdd})
 rcode_in3 code_in3_source code_in3 100
 
 * clock, 5 us after reset, stopped low after bias_en falls and restarted
+* The clock runs 2.2 us past the fall of bias_en, so the pump would stroke many times into the closed clamp if it could.
 * Two pulse trains in series add; the second one starts only after the first one has stopped low.
 vclk1 clk_first vss pulse(0 {vdd} {t_clk} 0.1n 0.1n 9.9n 20n {floor((t_clk_stop-t_clk)/20n)})
 vclk2 clk_source clk_first pulse(0 {vdd} {t_clk_restart} 0.1n 0.1n 9.9n 20n)
@@ -46,6 +48,8 @@ cwire_clk clk vss 5f ; wire load estimate
 .csparam target_v={target}
 .csparam t_clk_s={t_clk}
 .csparam t_bias_off_s={t_bias_off}
+.csparam t_clamped_s={t_clamped}
+.csparam t_clk_stop_s={t_clk_stop}
 .csparam t_bias_on_s={t_bias_on}
 .csparam t_clk_restart_s={t_clk_restart}
 .csparam t_stop_s={t_stop}
@@ -91,6 +95,23 @@ meas tran clamp_fall_ns trig v(bias_en) val=0.8 fall=1 targ v(vpw) val=-0.025 ri
 let clamp_fall_ns = clamp_fall_ns * 1e9
 echo "clamp_fall_ns = $&clamp_fall_ns"
 
+* band of the clamped well, clock running and then stopped
+* The band starts 100 ns after the fall, once the clamp has pulled the well in, and ends when the clock restarts.
+meas tran clamp_rel_clamped_v max v(clamp_rel) from=$&t_clamped_s to=$&t_clk_restart_s
+if clamp_rel_clamped_v gt 0.5
+  echo "Error: the clamp opened while bias_en was low or the clock was stopped"
+  quit 1
+end
+let window = (time ge $&t_clamped_s) and (time le $&t_clk_restart_s)
+if mean(window)*length(window) < 100
+  echo "Error: too few time points in the clamped window"
+  quit 1
+end
+let clamped_vpw_max_mv = vecmax(v(vpw)*window - 10*(1 - window)) * 1000
+let clamped_vpw_min_mv = -vecmax(-v(vpw)*window - 10*(1 - window)) * 1000
+echo "clamped_vpw_max_mv = $&clamped_vpw_max_mv"
+echo "clamped_vpw_min_mv = $&clamped_vpw_min_mv"
+
 * bias_en rising with the clock stopped must leave the clamp closed
 meas tran clamp_rel_stopped_v max v(clamp_rel) from=$&t_bias_on_s to=$&t_clk_restart_s
 echo "clamp_rel_stopped_v = $&clamp_rel_stopped_v"
@@ -109,5 +130,21 @@ else
   echo "restart_settle_us = $&restart_settle_us"
 end
 rusage totalcputime
+.endc
+
+* The include reads nets as v(name), which a control vector of the same name would shadow, so no vector above is named after a net.
+.include bound_powerup.spice
+
+.control
+* forward bias of the pump and comparator junctions, over the run and while clamped
+if length(junction_forward) ne length(time)
+  echo "Error: the junction bound did not run"
+  quit 1
+end
+let pump_forward_v = vecmax(junction_forward)
+echo "pump_forward_v = $&pump_forward_v"
+let window = (time ge $&t_clamped_s) and (time le $&t_clk_restart_s)
+let pump_forward_clamped_v = vecmax(junction_forward*window - 10*(1 - window))
+echo "pump_forward_clamped_v = $&pump_forward_clamped_v"
 .endc
 .end

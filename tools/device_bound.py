@@ -171,6 +171,21 @@ def junctions(devices, scopes):
     return found
 
 
+def top_instances(path):
+    """Return {name: (nets, model)} for the X lines of a bench file outside its .subckt blocks."""
+    found, inside = {}, False
+    for line in logical_lines(Path(path).read_text()):
+        words = line.split()
+        if words[0] == ".subckt":
+            inside = True
+        elif words[0] == ".ends":
+            inside = False
+        elif not inside and words[0].startswith("x"):
+            name, nets, model = split_instance(words)
+            found[name] = (nets, model)
+    return found
+
+
 def vector(net):
     return "v(0)" if net == "0" else f"v({net})"
 
@@ -256,6 +271,11 @@ def main(argv=None):
         if words[0].startswith("x"):
             name, nets, model = split_instance(words)
             top[name] = (nets, model)
+
+    # take the top-level instances of included bench files, as the deck's own harness
+    for path in includes:
+        for name, instance in top_instances(path).items():
+            top.setdefault(name, instance)
     devices = []
     for instance in args.instance:
         instance = instance.lower()
