@@ -137,8 +137,13 @@ rusage totalcputime
 
 .control
 * forward bias of the pump and comparator junctions, over the run and while clamped
-if length(junction_forward) ne length(time)
+* Check the include's own variable first, because a missing vector is only a warning in a control block.
+if $?junction_worst eq 0
   echo "Error: the junction bound did not run"
+  quit 1
+end
+if junction_peak lt -1
+  echo "Error: the junction bound holds no junction"
   quit 1
 end
 let pump_forward_v = vecmax(junction_forward)

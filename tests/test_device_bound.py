@@ -173,16 +173,30 @@ def test_missing_instance_and_kit_fail(tmp_path):
                            str(tmp_path / "cells"), "--kit", str(tmp_path / "none.spice"), "--out", str(tmp_path / "o")])
 
 
-def test_committed_bound_is_regenerated_unchanged(tmp_path):
-    print("regenerate benches/bound_settle.spice from its Makefile recipe")
-    done = subprocess.run(["make", "-s", "-n", "-B", "-C", str(ROOT), "benches/bound_settle.spice", "PYTHON=python3"],
+def test_harness_instance_from_include(tmp_path):
+    print("take the instance from an included harness, and none from inside its .subckt")
+    write_inputs(tmp_path, deck="* Harness test\n.include harness.spice\n")
+    (tmp_path / "harness.spice").write_text("* Harness\n.subckt wrapper a\nxinner a a a a a a top\n.ends wrapper\n"
+                                            "xdut a b c well vdd vss top\n")
+    include = generate(tmp_path, "--forward", "xdut.xleft")
+    assert "xdut.xleft.xn" in include.read_text()
+    with pytest.raises(device_bound.BoundError, match="no instance"):
+        device_bound.main(["--deck", str(tmp_path / "deck.sp"), "--instance", "xinner", "--cells",
+                           str(tmp_path / "cells"), "--kit", str(tmp_path / "kit.spice"), "--out", str(tmp_path / "o")])
+
+
+@pytest.mark.parametrize("target", ["bound_settle.spice", "bound_powerup.spice"])
+def test_committed_bound_is_regenerated_unchanged(tmp_path, target):
+    print(f"regenerate benches/{target} from its Makefile recipe")
+    done = subprocess.run(["make", "-s", "-n", "-B", "-C", str(ROOT), f"benches/{target}", "PYTHON=python3"],
                           capture_output=True, text=True, check=True)
     command = re.sub(r"\\\n\s*", " ", done.stdout).strip()
-    assert "tools/device_bound.py" in command
-    rebuilt = tmp_path / "bound_settle.spice"
-    command = command.replace("--out benches/bound_settle.spice", f"--out {rebuilt}")
+    command = [line for line in command.splitlines() if "tools/device_bound.py" in line]
+    assert len(command) == 1, done.stdout
+    rebuilt = tmp_path / target
+    command = command[0].replace(f"--out benches/{target}", f"--out {rebuilt}")
     subprocess.run(command, shell=True, cwd=ROOT, check=True, capture_output=True)
 
     def body(text):
         return [line for line in text.splitlines() if not line.startswith("* python3 ")]
-    assert body(rebuilt.read_text()) == body((ROOT / "benches" / "bound_settle.spice").read_text())
+    assert body(rebuilt.read_text()) == body((ROOT / "benches" / target).read_text())
