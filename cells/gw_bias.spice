@@ -23,8 +23,13 @@ xreference6 reference5 reference vss sky130_fd_pr__res_high_po_0p35 l=23.8 ; uni
 xtap_cap tap vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF holds the kickback to a few millivolts
 xreference_cap reference vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; as xtap_cap
 
+* stroke only while the clamp is released
+* clamp_rel is taken ahead of its level shifter, where it falls at once with bias_en or rst_n, so no stroke starts once the clamp begins to close.
+* A stroke under way finishes its phase, and the pump rests with one side precharged and the other delivering, as between strokes.
+xpump_gate pump_en clamp_rel vss vss vdd vdd pump_run sky130_fd_sc_hd__and2_1 ; one flop enable pin
+
 * pump and clamp
-xpump phase pump_en vpw vdd vss gw_pump
+xpump phase pump_run vpw vdd vss gw_pump
 xclamp clamp_gate vpw vss gw_clamp
 
 * decouple the well
@@ -44,5 +49,6 @@ cwell vpw vdd 0.11p ; junction estimate, 20 by 20 um of p-well to deep n-well at
 cwire_tap tap vss 10f ; wire load estimate, divider to comparator over 50 um
 cwire_reference reference vss 10f ; wire load estimate, as cwire_tap
 cwire_vpw vpw vss 20f ; wire load estimate, well strap from pump to array
+cwire_pump_run pump_run vss 2f ; wire load estimate, local route from the gate to the pump
 
 .ends gw_bias
