@@ -148,7 +148,8 @@ if junction_peak lt -1
 end
 let pump_forward_v = vecmax(junction_forward)
 echo "pump_forward_v = $&pump_forward_v"
-let window = (time ge $&t_clamped_s) and (time le $&t_clk_restart_s)
+* The clamped figure starts at the fall itself, so it holds the stroke that was under way.
+let window = (time ge $&t_bias_off_s) and (time le $&t_clk_restart_s)
 let pump_forward_clamped_v = vecmax(junction_forward*window - 10*(1 - window))
 echo "pump_forward_clamped_v = $&pump_forward_clamped_v"
 .endc

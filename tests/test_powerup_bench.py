@@ -26,10 +26,10 @@ def forward_lines():
     return found.group(0)
 
 
-# The clamped window runs from 1 to 2 us; the well is pumped before and after it.
-WINDOW = ".csparam t_clamped_s=1u\n.csparam t_clk_restart_s=2u\n.csparam t_clk_stop_s=1.6u\n"
+# bias_en falls at 0.9 us and the clamped window runs from 1 to 2 us; the well is pumped before and after it.
+WINDOW = ".csparam t_bias_off_s=0.9u\n.csparam t_clamped_s=1u\n.csparam t_clk_restart_s=2u\n.csparam t_clk_stop_s=1.6u\n"
 WELL = "pwl(0 -0.6 0.9u -0.6 0.95u 0 1.4u 0 1.5u -0.013 1.6u 0 1.7u 0.004 1.8u 0 2.05u 0 2.1u -0.6)"
-JUNCTION = "pwl(0 0 0.5u 0.4 0.6u 0 1.1u 0 1.2u 0.25 1.3u 0 3u 0)"
+JUNCTION = "pwl(0 0 0.5u 0.4 0.6u 0 0.92u 0 0.95u 0.25 0.98u 0 1.1u 0 1.2u 0.1 1.3u 0 3u 0)"
 
 
 def run(folder, clamp_rel="0", bound=None):
@@ -57,7 +57,7 @@ def test_clamped_band_and_forward_bias(tmp_path):
     assert figures["clamped_vpw_max_mv"] == pytest.approx(4.0, abs=0.05), log
     assert figures["clamped_vpw_min_mv"] == pytest.approx(-13.0, abs=0.05), log
 
-    # the run's peak lies before the window, the window's own is smaller
+    # the run's peak lies before the fall, and the clamped peak just after it, ahead of the band
     assert figures["pump_forward_v"] == pytest.approx(0.4, abs=1e-3), log
     assert figures["pump_forward_clamped_v"] == pytest.approx(0.25, abs=1e-3), log
 
