@@ -148,6 +148,10 @@ if junction_peak lt -1
 end
 let pump_forward_v = vecmax(junction_forward)
 echo "pump_forward_v = $&pump_forward_v"
+let index = vector(length(time))
+let peak_index = vecmax((junction_forward ge pump_forward_v)*index)
+let pump_forward_time_us = time[peak_index] * 1e6
+echo "pump_forward_time_us = $&pump_forward_time_us"
 * The clamped figure starts at the fall itself, so it holds the stroke that was under way.
 let window = (time ge $&t_bias_off_s) and (time le $&t_clk_restart_s)
 let pump_forward_clamped_v = vecmax(junction_forward*window - 10*(1 - window))

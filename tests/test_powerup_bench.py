@@ -59,6 +59,7 @@ def test_clamped_band_and_forward_bias(tmp_path):
 
     # the run's peak lies before the fall, and the clamped peak just after it, ahead of the band
     assert figures["pump_forward_v"] == pytest.approx(0.4, abs=1e-3), log
+    assert figures["pump_forward_time_us"] == pytest.approx(0.5, abs=1e-3), log
     assert figures["pump_forward_clamped_v"] == pytest.approx(0.25, abs=1e-3), log
 
 
