@@ -28,8 +28,12 @@ xreference_cap reference vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; as xtap_cap
 * A stroke under way finishes its phase, and the pump rests with one side precharged and the other delivering, as between strokes.
 xpump_gate pump_en clamp_rel vss vss vdd vdd pump_run sky130_fd_sc_hd__and2_1 ; one flop enable pin
 
+* delay the phase as the gate delays pump_en
+* The pump's flop samples the comparator decision about 0.1 ns before its clock at tt, so the phase passes an equal and2_1 with one input tied high and the margin stays as it was.
+xphase_match phase vdd vss vss vdd vdd phase_run sky130_fd_sc_hd__and2_1 ; two gate loads in the pump
+
 * pump and clamp
-xpump phase pump_run vpw vdd vss gw_pump
+xpump phase_run pump_run vpw vdd vss gw_pump
 xclamp clamp_gate vpw vss gw_clamp
 
 * decouple the well
@@ -50,5 +54,6 @@ cwire_tap tap vss 10f ; wire load estimate, divider to comparator over 50 um
 cwire_reference reference vss 10f ; wire load estimate, as cwire_tap
 cwire_vpw vpw vss 20f ; wire load estimate, well strap from pump to array
 cwire_pump_run pump_run vss 2f ; wire load estimate, local route from the gate to the pump
+cwire_phase_run phase_run vss 2f ; wire load estimate, as cwire_pump_run
 
 .ends gw_bias
