@@ -517,3 +517,78 @@ Both cases were run again on the cross-coupled pump and the 25 kohm divider unit
      - not run
 
 The longer divider resistors carry less current, so at ss the step toward 0 V slowed from 2.99 to 4.41 us (about 0.11 V/us). At ff, 105 C the array's leakage helps lift the well, and the same step takes 2.89 us (about 0.17 V/us). The calibration's second wait of 0.8 us covers a four-code step toward 0 V at that hot rate, with little margin, while at -40 C the well is still rising when that window opens. At -40 C the reference is not resolved in the first window and the search ends there, so the cold shortfall does not reach a second trial. The first run also stopped on a fault of the bench's own: a step that starts inside its new band left no exit from the band to measure. The bench now counts such a step as taking no time.
+
+Pump stroking into the closed clamp
+-----------------------------------
+
+With bias_en low and the clock running, the comparator still found the clamped well above its target, so the pump kept stroking into the clamp. Each stroke pulled the well about 13 mV below vss. The power-up bench stopped the clock 0.3 us after bias_en fell and never showed it. gw_bias now gates the pump's enable with clamp_rel (an and2_1 ahead of the clamp's level shifter), so the pump stops as soon as clamp_rel falls, before the clamp gate moves. A stroke under way finishes its phase, and the pump rests as it does between strokes, with one side precharged and the other delivering. The power-up bench now runs the clock for 2.2 us after bias_en falls and prints the band of the clamped well from 100 ns after the fall until the clock restarts, and the largest forward bias of the pump and comparator junctions (benches/bound_powerup.spice, written by tools/device_bound.py).
+
+The gate alone (commit b2fefc5) raised the ripple of settle at tt, code 15 from 9.66 to 12.12 mV. The pump's flop samples the comparator decision on a clock that rises 1.14 ns after clk at tt, while the decision arrives 0.68 to 1.02 ns after clk, so the 0.13 ns of the gate moved some decisions to the next stroke. The phase now passes an equal and2_1 with one input tied high (commit 480fe8b), and the ripple is 9.35 mV. These timings come from settle at tt, code 15 on commits cc51dca and b2fefc5, run again with the waveforms written.
+
+Figures from ``signoff sim signoff/grudge_well.toml powerup`` at ss and at ff with ``--at vdd=1.62``, schematic. Before the fix is the new bench on the old cells (commit cc51dca), after is commit 480fe8b. The clamped forward bias starts 100 ns after the fall in the run before the fix, and at the fall in the run after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, -40 C, before
+     - ss, -40 C, after
+     - ff, 105 C, 1.62 V, before
+     - ff, 105 C, 1.62 V, after
+   * - Clamped well, highest and lowest (mV)
+     - 0.83 and -13.35
+     - 0.84 and -0.32
+     - 1.28 and -13.08
+     - 1.32 and -0.01
+   * - Largest forward bias while clamped (V)
+     - 0.178
+     - 0.148
+     - 0.164
+     - 0.168
+   * - Largest forward bias over the run (V)
+     - 1.147
+     - 1.129, at 7.52 us
+     - 0.956
+     - 0.984, at 7.52 us
+   * - bias_en fall to the well within 25 mV of vss (ns)
+     - 55.9
+     - 50.1
+     - 55.5
+     - 50.2
+   * - Settle from the clock start (us)
+     - 1.73
+     - 1.75
+     - not within 2 us
+     - not within 2 us
+
+The largest forward bias over the run is not met before or after the fix. It is set by the first strokes after the power-up release (xboost_hold_a or xboost_hold_b), when a boost node that should sit at -vdd starts from vss and is kicked above it. Before the fix those first strokes went into the clamp, and now they follow the release, with about the same result. The settle bench starts the pump in its warm state, so it does not see this. Note that in these runs bias_en falls on a clock rise, ahead of the next stroke, so no stroke was under way when the clamp closed.
+
+The resting pump also decays at hot corners. A pump-only deck (kit models at ff, 105 C, 1.62 V, gw_pump as in commit 480fe8b, the well held at 0 V, run outside the repository) lost 0.51 V of the lifted output-switch gate in 200 us at rest, through the off xlift_hold_b, and the first stroke then took that gate 0.42 V below the well. After 20 us at rest the gate fell 0.14 V below the well, as in a warm stroke. At ss, -40 C the gate held within 3 mV for 200 us. Before the fix this was reached only with the clock stopped, and now a clamp held for more than about 0.1 ms at a hot corner reaches it as well. Both need a rest state that keeps every lifted or boosted node at a safe level, which this change does not provide.
+
+settle holds its rows with the gate. Figures from ``signoff sim signoff/grudge_well.toml settle``, schematic, before the fix on commit cc51dca and after it on commit 480fe8b:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - t_us, before and after
+     - ripple_mv, before and after
+     - pump_forward_v, before and after
+   * - tt, code 0
+     - 0.143 and 0.162
+     - 13.26 and 13.05
+     - 0.147 and 0.147
+   * - tt, code 15
+     - 1.562 and 1.563
+     - 9.66 and 9.35
+     - 0.151 and 0.151
+   * - ss, code 0
+     - not run and 0.165
+     - not run and 12.57
+     - not run and 0.196
+   * - sf, code 0
+     - not run and 0.142
+     - not run and 14.09
+     - not run and 0.159
+
+The last CI run (commit 2eb4e3d, on the same bias block as commit cc51dca) gave 0.1882 V of pump forward bias at ss, code 0 and 14.12 mV of ripple at sf, code 0.
