@@ -561,7 +561,7 @@ Figures from ``signoff sim signoff/grudge_well.toml powerup`` at ss and at ff wi
      - not within 2 us
      - not within 2 us
 
-The largest forward bias over the run is not met before or after the fix. It is set by the first strokes after the power-up release (xboost_hold_a or xboost_hold_b), when a boost node that should sit at -vdd starts from vss and is kicked above it. Before the fix those first strokes went into the clamp, and now they follow the release, with about the same result. The settle bench starts the pump in its warm state, so it does not see this. Note that in these runs bias_en falls on a clock rise, ahead of the next stroke, so no stroke was under way when the clamp closed.
+The largest forward bias over the run is not met before or after the fix. It is set by the first strokes after the power-up release (xboost_hold_a or xboost_hold_b), when a boost node that should sit at -vdd starts from vss and is kicked above it. Before the fix those first strokes went into the clamp, and now they follow the release, with about the same result. The settle bench starts the pump in its warm state, so it does not see this. Note that in these runs bias_en falls on a clock rise, ahead of the pump's flop, so no stroke was under way when the clamp closed. With bias_en falling 3 ns after the clock rise, after the flop's edge (``--at t_bias_off=9.503u``, commit 480fe8b), the clamped well stayed within 0.84 and -0.30 mV at ss and 1.32 and 0.07 mV at ff, and the clamped forward bias was 0.141 V at ss and 0.155 V at ff. Whether the comparator called for a stroke in that cycle was not checked.
 
 The resting pump also decays at hot corners. A pump-only deck (kit models at ff, 105 C, 1.62 V, gw_pump as in commit 480fe8b, the well held at 0 V, run outside the repository) lost 0.51 V of the lifted output-switch gate in 200 us at rest, through the off xlift_hold_b, and the first stroke then took that gate 0.42 V below the well. After 20 us at rest the gate fell 0.14 V below the well, as in a warm stroke. At ss, -40 C the gate held within 3 mV for 200 us. Before the fix this was reached only with the clock stopped, and now a clamp held for more than about 0.1 ms at a hot corner reaches it as well. Both need a rest state that keeps every lifted or boosted node at a safe level, which this change does not provide.
 
