@@ -39,7 +39,7 @@ ccal_fail cal_fail vss 10f ; pin load estimate
 * well bias
 xbias clk phase code0 code1 code2 code3 clamp_rel vref vpw vdd vss gw_bias
 
-* start the pump idle, as after a clamped start
+* start the pump idle, as it rests while the well is clamped
 .include pump_idle.spice
 xpump_idle xbias.xpump.drive xbias.xpump.drive_b
 + xbias.xpump.xstate.a_1591_413# xbias.xpump.xstate.a_791_264# xbias.xpump.xstate.a_986_413# xbias.xpump.xstate.a_1150_159#

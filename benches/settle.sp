@@ -46,7 +46,7 @@ cwire_phase phase vss 5f ; wire load estimate
 * well bias
 xbias clk phase code0 code1 code2 code3 clamp_rel vref vpw vdd vss gw_bias
 
-* start the pump idle, as after a clamped start
+* start the pump idle, as it rests while the well is clamped
 .include pump_idle.spice
 xpump_idle xbias.xpump.drive xbias.xpump.drive_b
 + xbias.xpump.xstate.a_1591_413# xbias.xpump.xstate.a_791_264# xbias.xpump.xstate.a_986_413# xbias.xpump.xstate.a_1150_159#
@@ -121,7 +121,7 @@ rusage totalcputime
 
 .control
 * forward bias of the pump and comparator junctions
-* The pump strokes into the clamped well from the start, so the first figure includes a cold pump and the second starts at the release.
+* The first figure covers the clamped start as well, and the second starts at the release.
 let pump_forward_v = vecmax(junction_forward)
 echo "pump_forward_v = $&pump_forward_v"
 let running = time gt release

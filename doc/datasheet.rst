@@ -294,8 +294,8 @@ The benches drive every input through 100 ohm from a source with 0.1 ns edges, a
      - From the netlist (two flops of gw_ctrl)
    * - bias_en low to the well within 25 mV of vss
      - not characterised
-     - 55.9 ns at ss
-     - powerup, schematic, circuits of commit dcfe683
+     - 50.2 ns at ff, 50.1 ns at ss
+     - powerup, schematic, commit 480fe8b
 
 Electrical characteristics
 --------------------------
@@ -423,12 +423,12 @@ Changing code_in
     These come from the codestep bench (schematic, circuits of commit dcfe683 at ss and commit 3aaa4c4 at ff, with the same bias block).
 
 Stopping the clock
-    The pump runs only while clk runs. Bring bias_en low before you stop clk, because the clamp closes on bias_en without a clock, within 55.9 ns and with up to 0.55 mA of clamp current (powerup at ss, circuits of commit dcfe683). With the clock stopped, raising bias_en leaves the clamp closed until the clock runs again. If the clock stops with the clamp open, the divider lifts the well through 0 V in a few microseconds and forward-biases the cell junctions. A code chosen by gw_cal is kept while bias_en is low, and the well returns to it when bias_en rises again.
+    The pump runs only while clk runs and the clamp is released. Bring bias_en low before you stop clk, because the clamp closes on bias_en without a clock, within 50.1 ns at ss and 50.2 ns at ff (powerup, schematic, commit 480fe8b), with up to 0.55 mA of clamp current (powerup at ss, circuits of commit dcfe683). With the clock stopped, raising bias_en leaves the clamp closed until the clock runs again. If the clock stops with the clamp open, the divider lifts the well through 0 V in a few microseconds and forward-biases the cell junctions. A code chosen by gw_cal is kept while bias_en is low, and the well returns to it when bias_en rises again.
 
-    With the clamp closed and the clock running, the pump of the present netlist keeps stroking into the clamp, so the well is pulled below vss once a stroke. The power-up bench stops the clock 0.3 us after bias_en falls, so the well's level in that state is not characterised.
+    With the clamp closed and the clock running, the pump rests, because its enable is gated by the clamp release. Over 2.2 us of clock after bias_en falls the well stays between 0.84 mV above and 0.32 mV below vss at ss, -40 C, and between 1.32 mV above and 0.01 mV below vss at ff, 105 C, 1.62 V, and no pump or comparator junction is forward-biased past 0.17 V in that time (powerup, schematic, commit 480fe8b). The first strokes after the release at power-up still forward-bias a boost-hold junction (see Absolute maximum ratings).
 
 Access during calibration
-    done stays low while cal_en is low, also after a finished search, so never wait for done with cal_en low. The access path does not depend on gw_cal, the clamp or the code. Reads and writes work at the cell level with the well at 0 V and at -0.6 V, where no cell flipped in read disturb at sf, 105 C and every cell was written at fs, -40 C, over 30 mismatch seeds each (make cellmargin, commit fd35c1a, schematic cell with the first junction estimates). In the function bench the well rises to about -0.4 V in its first 400 ns and the pump brings it back to -0.6 V by about 1.2 us while the bench writes and reads (func, CI run of commit d167ba4), and every bit reads back (function row, CI run of commit 2eb4e3d). No bench runs accesses while gw_cal runs its windows. The array shares the well with the replica, and access currents couple into the well, so hold ce low from the release of rst_n until done rises.
+    done stays low while cal_en is low, also after a finished search, so never wait for done with cal_en low. The access path does not depend on gw_cal, the clamp or the code. Reads and writes work at the cell level with the well at 0 V and at -0.6 V, where no cell flipped in read disturb at sf, 105 C and every cell was written at fs, -40 C, over 30 mismatch seeds each (make cellmargin, commit fd35c1a, schematic cell with the first junction estimates). In the function bench the well stays between -0.618 and -0.559 V at code 15 while the bench writes and reads, and every bit reads back (func at tt, ss and ff, extracted columns, commit 3771cc2). No bench runs accesses while gw_cal runs its windows. The array shares the well with the replica, and access currents couple into the well, so hold ce low from the release of rst_n until done rises.
 
 When cal_fail rises
     cal_fail means that the replica still leaked at code 15, the strongest bias. gw_cal holds code 15 and raises done on the same clk edge as cal_fail. The macro keeps working, but the array's hold leakage may be above what the design sets out to hold. Record the event in the fault log, and calibrate again later by pulsing rst_n low, for example after the chip has cooled. With the present replica comparator the model raises cal_fail in 6 to 51% of seeds at 105 C even without dose (model_sweep, commit cab3f02), because the comparator's residual offset spans several codes, so read cal_fail as a request to calibrate again rather than as proof of dose.
@@ -461,6 +461,8 @@ Stay inside these limits at all times. Beyond them the macro is not characterise
      - The range of the corners. Outside it nothing is characterised.
 
 The pump, clamp, level shifters and divider switches use the kit's 5 V devices (g5v0d10v5), which see up to about vdd plus the magnitude of the well voltage, 2.6 V at 1.98 V and code 15.
+
+The first strokes after the clamp release at power-up forward-bias a boost-hold junction of the pump by 1.13 V at ss, -40 C and 0.98 V at ff, 105 C, 1.62 V, because the boost nodes start at vss instead of -vdd (powerup, schematic, commit 480fe8b). This stays an open item (pump_cold_stroke), beside the limit of 0.3 V that the settle bench holds from a warm pump.
 
 Dose levels
 -----------
