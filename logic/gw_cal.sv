@@ -52,7 +52,6 @@ module gw_cal #(
 
   logic start;
   logic run;
-  logic run_latched;
   logic state_clock;
   logic [3:0] trial_bit;
   logic [3:0] next_code;
@@ -61,15 +60,14 @@ module gw_cal #(
   assign start = cal_en & clamp_rel;
 
   // gate the state clock
-  // The enable is latched while clk is low, so the gated clock never carries a runt pulse. The state
-  // clock stops in idle with the search unable to start, and after done until rst_n.
+  // The kit's integrated clock gate latches the enable while clk is low, so the gated clock never
+  // carries a runt pulse. It is the only load on clk, so the clock tree buffers the gated net alone and
+  // nothing before the gate toggles once the clock stops. The state clock stops in idle with the
+  // search unable to start, and after done until rst_n. Synthesis takes the cell from the kit's Liberty,
+  // and the Icarus benches from the kit's functional model (logic/run_rtl.sh).
   assign run = (state == IDLE) ? start : (state != FINISHED);
 
-  always_latch
-    if (!clk)
-      run_latched <= run;
-
-  assign state_clock = clk & run_latched;
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(run), .GCLK(state_clock));
 
   // pick the next trial code
   // Trial t tests code bit 3 - t at 0 with every lower bit at 1. A leaky replica sets that bit, and

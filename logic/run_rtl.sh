@@ -9,18 +9,19 @@ done
 root=$(pwd)
 out=${SIGNOFF_DIR:-$root/build/logic}
 design=$root/logic/gw_cal.sv
-sources=("$design")
-defines=()
+defines=(-DFUNCTIONAL -DUNIT_DELAY=)
 
-# run the routed gate netlist with the kit's cell models instead, with --gates
+# The RTL instantiates the kit's clock-gate cell, so both runs read the kit's functional cell models.
+kit=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+[ -s "$kit/sky130_fd_sc_hd.v" ] || { echo "error: no kit cell models in $kit"; exit 1; }
+
+# run the routed gate netlist instead, with --gates
 if [ "${1:-}" = "--gates" ]; then
   design=$root/cells/gw_cal.v
-  kit=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-  [ -s "$kit/sky130_fd_sc_hd.v" ] || { echo "error: no kit cell models in $kit"; exit 1; }
-  sources=("$design" "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v")
   defines=(-DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY=#0.1)
   out=$out/gates
 fi
+sources=("$design" "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v")
 [ -s "$design" ] || { echo "error: $design is missing or empty"; exit 1; }
 mkdir -p "$out"
 
