@@ -118,7 +118,8 @@ OVERLAYS = $(foreach bench,macro iread leak leak_probe droop droop_cells pumped 
 
 BOUNDS = benches/bound_settle.spice
 
-generated: $(STIMULI) $(OVERLAYS) $(BOUNDS) cells/gw_cal.spice benches/cal_done.spice cells/gw_macro_idle.spice
+generated: $(STIMULI) $(OVERLAYS) $(BOUNDS) cells/gw_cal.spice benches/cal_done.spice cells/gw_macro_idle.spice \
+	cells/gw_macro_cal_supply.spice
 
 # stock flow on the calibration logic, and its routed netlist taken into cells/
 CAL_PORTS = clk rst_n cal_en clamp_rel leaky resolved code0 code1 code2 code3 done cal_fail \
@@ -137,6 +138,10 @@ cells/gw_cal.spice: cells/gw_cal.v tools/verilog_to_spice.py
 # the macro with gw_cal tied at its done state, for the benches that hold cal_en low
 cells/gw_macro_idle.spice: tools/macro_idle.py cells/gw_macro.spice
 	$(PYTHON) tools/macro_idle.py --macro cells/gw_macro.spice --out $@
+
+# the macro with gw_cal's supply pin on a port of its own, for the standby bench's share of gw_cal
+cells/gw_macro_cal_supply.spice: tools/macro_cal_supply.py tools/macro_idle.py cells/gw_macro.spice
+	$(PYTHON) tools/macro_cal_supply.py --macro cells/gw_macro.spice --out $@
 
 # gw_cal in its done state, from a gate-level run of the routed netlist
 benches/cal_done.spice: tools/cal_state.py tools/verilog_to_spice.py cells/gw_cal.v cells/gw_cal.spice

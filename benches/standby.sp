@@ -1,12 +1,15 @@
 * Standby current, clock running, no access
-.include ../cells/gw_macro.spice
+.include ../cells/gw_macro_cal_supply.spice
 .include macro_harness.spice
 
 * macro with the routed calibration logic
+* gw_macro_cal_supply is gw_macro with gw_cal's supply pin on its last port (tools/macro_cal_supply.py), fed from vdd
+* through an ammeter outside the macro, so vvdd still carries every vdd current and vvdd_cal gw_cal's share.
 xmacro clk ce we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + cal_en code_in0 code_in1 code_in2 code_in3 bias_en rst_n done cal_fail code_out0 code_out1 code_out2 code_out3
-+ vref vdd vdda vss vpw gw_macro
++ vref vdd vdda vss vpw vdd_cal gw_macro_cal_supply
+vvdd_cal vdd vdd_cal 0 ; ammeter on gw_cal's supply
 
 .include standby_stimulus.spice
 .include dose_macro.spice
@@ -18,7 +21,7 @@ xmacro clk ce we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7
 .param cal_enable=1
 
 .option klu bypass=1
-.save v(vpw) v(vdd) i(vvdd) i(vvdda) i(vvref) v(done) v(code_out0) v(code_out1) v(code_out2) v(code_out3)
+.save v(vpw) v(vdd) i(vvdd) i(vvdda) i(vvref) i(vvdd_cal) v(done) v(code_out0) v(code_out1) v(code_out2) v(code_out3)
 .save v(xmacro.replica_enable) v(xmacro.replica_sample) v(xmacro.replica_strobe) v(xmacro.xcal.state_clock)
 
 .control
@@ -37,6 +40,7 @@ echo "vdda_first_edge_ua = $&vdda_first_edge_ua"
 meas tran i_vdd avg i(vvdd) from=200n to=800n
 meas tran i_vdda avg i(vvdda) from=200n to=800n
 meas tran i_vref avg i(vvref) from=200n to=800n
+meas tran i_cal avg i(vvdd_cal) from=200n to=800n
 meas tran vpw_mean avg v(vpw) from=200n to=800n
 
 * calibration stays done at code 15
@@ -66,10 +70,13 @@ let i_ua = -1e6 * (i_vdd + i_vdda + i_vref)
 let vdd_ua = -1e6 * i_vdd
 let vdda_ua = -1e6 * i_vdda
 let vref_ua = -1e6 * i_vref
+* gw_cal's share of vdd_ua; the ammeter's current runs from vdd into the macro, so it is positive
+let cal_ua = 1e6 * i_cal
 echo "i_ua = $&i_ua"
 echo "vdd_ua = $&vdd_ua"
 echo "vdda_ua = $&vdda_ua"
 echo "vref_ua = $&vref_ua"
+echo "cal_ua = $&cal_ua"
 rusage totalcputime
 .endc
 .end

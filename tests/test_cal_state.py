@@ -32,6 +32,31 @@ def test_storage_nodes_follow_the_state():
     assert lines[1].startswith(f".ic v({set_flop}.a_1032_413#)=0 v({set_flop}.a_652_21#)=0 v({set_flop}.a_1182_261#)=1.6")
 
 
+def test_clock_gate_holds_its_enable_with_the_clock_low():
+    print("the clock gate's latch holds a stored 0 and its NAND sits high with the clock low")
+    netlist = NETLIST.replace(" sky130_fd_sc_hd__dfstp_1", " sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(d), .GCLK(g));\n"
+                                                          " sky130_fd_sc_hd__dfstp_1")
+    cells = cal_state.state_cells(netlist)
+    assert ("sky130_fd_sc_hd__dlclkp_1", "clock_gate") in cells
+    lines = cal_state.initial_conditions([("sky130_fd_sc_hd__dlclkp_1", "clock_gate")], {"clock_gate": 0}, "xmacro.xcal", "1.6")
+    gate = "xmacro.xcal.xclock_gate"
+    assert lines == [f".ic v({gate}.a_642_307#)=0 v({gate}.a_476_413#)=1.6 v({gate}.a_27_47#)=1.6"
+                     f" v({gate}.a_957_369#)=1.6 v({gate}.a_193_47#)=0"]
+
+
+def test_storage_nodes_are_nodes_of_the_kit_cells():
+    print("every storage node named here is a node of the kit's SPICE cell")
+    from verilog_to_spice import KIT_SPICE
+    if not KIT_SPICE.exists():
+        pytest.skip(f"no kit SPICE library at {KIT_SPICE}")
+    text = KIT_SPICE.read_text()
+    for cell, storage in cal_state.STORAGE.items():
+        body = text.split(f".subckt {cell} ", 1)[1].split(".ends", 1)[0]
+        for kind in ("true", "inverse", "high", "low"):
+            for node in storage[kind]:
+                assert f" {node} " in body, f"{cell} has no node {node}"
+
+
 def test_output_nodes_skip_ports_and_follow_the_kit_pin_order():
     print("cell outputs on inner nets get a level, outputs on ports do not")
     spice = (".subckt gw_cal clk q vdd vss\n"

@@ -18,6 +18,8 @@ KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 # Inner nodes of the kit's state cells against Q, with the clock low as at every bench's first point.
 # The flops' masters are transparent then and hold D, which equals Q in the done state; their slaves hold Q.
 # The latch is transparent and holds D. The clock inverters sit at their clock-low levels.
+# The clock gate has no Q: its latch holds the enable in m0 of the kit's functional model (a_642_307#, with
+# a_476_413# its inverse), and its NAND of clock and enable (a_957_369#) is high while the clock is low.
 STORAGE = {
     "sky130_fd_sc_hd__dfrtp_1": {"true": ["a_1108_47#", "a_761_289#"], "inverse": ["a_1283_21#", "a_543_47#", "a_448_47#"],
                                  "high": ["a_27_47#"], "low": ["a_193_47#"]},
@@ -26,6 +28,8 @@ STORAGE = {
                                  "high": ["a_27_47#"], "low": ["a_193_47#"]},
     "sky130_fd_sc_hd__dlxtn_1": {"true": ["a_560_47#"], "inverse": ["a_715_21#", "a_299_47#"],
                                  "high": ["a_27_47#"], "low": ["a_193_47#"]},
+    "sky130_fd_sc_hd__dlclkp_1": {"true": ["a_642_307#"], "inverse": ["a_476_413#"],
+                                  "high": ["a_27_47#", "a_957_369#"], "low": ["a_193_47#"], "state": "m0"},
 }
 STATE_CELL = re.compile(r"sky130_fd_sc_hd__(df|dl|sdf|edf)")
 
@@ -109,7 +113,8 @@ def output_nodes(spice_text, outputs, kit_cells):
 
 def simulate(netlist, cells, outputs, leaky, resolved, kit):
     """({instance: 0 or 1}, {(instance, pin): 0 or 1}, code, cal_fail) at done, from an Icarus run of the gate netlist."""
-    probes = "".join(f'    $display("state {instance} %b", dut.\\{instance} .Q);\n' for _, instance in cells)
+    probes = "".join(f'    $display("state {instance} %b", dut.\\{instance} .{STORAGE[cell].get("state", "Q")});\n'
+                     for cell, instance in cells)
     probes += "".join(f'    $display("output {instance} {pin} %b", dut.\\{instance} .{pin});\n' for instance, pin in outputs)
     with tempfile.TemporaryDirectory() as folder:
         bench = Path(folder) / "bench.v"
