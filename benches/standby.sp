@@ -3,13 +3,15 @@
 .include macro_harness.spice
 
 * macro with the routed calibration logic
-* gw_macro_cal_supply is gw_macro with gw_cal's supply pin on its last port (tools/macro_cal_supply.py), fed from vdd
-* through an ammeter outside the macro, so vvdd still carries every vdd current and vvdd_cal gw_cal's share.
+* gw_macro_cal_supply is gw_macro with gw_cal's supply pin on its last port (tools/macro_cal_supply.py), which a second
+* source at vdd feeds, so vvdd_cal carries gw_cal's share of the vdd current and vvdd the rest. A 0 V ammeter from vdd
+* instead made the run about nine times slower.
 xmacro clk ce we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + cal_en code_in0 code_in1 code_in2 code_in3 bias_en rst_n done cal_fail code_out0 code_out1 code_out2 code_out3
 + vref vdd vdda vss vpw vdd_cal gw_macro_cal_supply
-vvdd_cal vdd vdd_cal 0 ; ammeter on gw_cal's supply
+vvdd_cal vdd_cal vss {vdd}
+.ic v(vdd_cal)={vdd} ; as vdd in macro_released.spice
 
 .include standby_stimulus.spice
 .include dose_macro.spice
@@ -66,12 +68,12 @@ if enable_level > low or sample_level > low or strobe_level > low or state_clock
   echo "Error: the replica or the search clock ran after done"
   quit 1
 end
-let i_ua = -1e6 * (i_vdd + i_vdda + i_vref)
-let vdd_ua = -1e6 * i_vdd
+let i_ua = -1e6 * (i_vdd + i_cal + i_vdda + i_vref)
+let vdd_ua = -1e6 * (i_vdd + i_cal)
 let vdda_ua = -1e6 * i_vdda
 let vref_ua = -1e6 * i_vref
-* gw_cal's share of vdd_ua; the ammeter's current runs from vdd into the macro, so it is positive
-let cal_ua = 1e6 * i_cal
+* gw_cal's share of vdd_ua
+let cal_ua = -1e6 * i_cal
 echo "i_ua = $&i_ua"
 echo "vdd_ua = $&vdd_ua"
 echo "vdda_ua = $&vdda_ua"

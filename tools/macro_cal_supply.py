@@ -72,7 +72,8 @@ def cal_supply_macro(text, port=PORT):
         position -= len(line_words)
     if not changed:
         raise VariantError(f"{words[0]} has no supply pin")
-    note = f"* gw_cal's supply pin on a port of its own, {port}, which a bench feeds from {supply} to measure its current"
+    note = (f"* gw_cal's supply pin on a port of its own, {port}, which a bench feeds at the level of {supply} "
+            "to measure its current")
     lines.insert(first, note)
 
     # add the port and rename the subcircuit
