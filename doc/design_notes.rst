@@ -340,6 +340,10 @@ Routed calibration logic slowed the macro benches
 Done state of gw_cal lost at the first point
     The first standby run with the routed gw_cal gave 57.1 uA against 40. Only the storage nodes of gw_cal's flops had initial conditions, and every other node started at 0 V, so the buffered reset and the flops' clock inverters started low and rewrote the state within 0.5 ns. The search then ran with its clock and the replica preamplifiers on, while done and the code still read high, and gw_cal alone drew 27 uA. ``tools/cal_state.py`` now sets every inner node of gw_cal (each flop's master, slave and clock inverters, and every cell output) to its level in a gate-level run to done, and the same run of gw_cal alone draws 8.8 uA. standby then gave 37.96 uA (``signoff sim signoff/grudge_well.toml standby --corner tt``, commit f2cb309). done and code_out still read high with the state lost, so standby now also fails when replica_enable, replica_sample, replica_strobe or gw_cal's gated clock rises after its start. With the old initial conditions the bench stops on that check, and with the new ones it passes at 37.96 uA (the standby deck of commit 5913a77, on a copy holding the old initial conditions and on the project itself).
 
+Clock buffers ahead of gw_cal's clock gate ran after done
+    gw_cal gated its state clock with a latch and an and2 gate written in the RTL. Clock-tree synthesis took both as sinks of clk and built a tree to each (two buffers to the and2 gate, three to the latch) with three delay buffers to balance them, so eight of the twelve clock buffers sat ahead of the gate and kept switching after done. gw_cal alone in its done state, clock running, drew 8.84 uA at tt, 27 C, and standby was 37.96 uA against 40. gw_cal now instantiates the kit's integrated clock gate, sky130_fd_sc_hd__dlclkp_1, at clk. It is clk's only load, so the tree buffers only the gated net (three buffers and one dummy load, none ahead of the gate), and gw_cal alone draws 0.36 uA in done (both figures from a one-off deck of gw_cal with the initial conditions of ``tools/cal_state.py``, averaged from 200 to 800 ns as standby does). The stock flow gives no route violations, worst setup slack 10.81 ns and hold slack 0.20 ns over both corners (4.02 and 0.13 ns before), and 200 cells instead of 206 (``make flow``, commit cb479ae against 753e590). Both Icarus benches give the same output as before on the RTL and on the routed netlist, and the planted search fault still gives 175 failures.
+    standby now gives 29.61 uA at tt, of which gw_cal draws 0.36 uA (``signoff sim signoff/grudge_well.toml standby --corner tt``, commit 69ae6b1, 365 CPU-seconds against 415 before). To measure that share, the bench simulates ``cells/gw_macro_cal_supply.spice``, which ``tools/macro_cal_supply.py`` writes from gw_macro with gw_cal's supply pin moved to a port of its own, and feeds that port from a second source at vdd. A 0 V ammeter between vdd and the port made the first 60 ns take 474 CPU-seconds instead of 51, so it was dropped.
+
 Crossings
 ---------
 

@@ -1,7 +1,7 @@
 gw_cal, the calibration search
 ==============================
 
-gw_cal chooses the well-bias code at start-up. It searches for the smallest code (0 to 15, code n targets -0.1 V - n x 33.3 mV) at which the replica column stops leaking, holds that code and asserts done. It is synthesisable SystemVerilog in ``logic/gw_cal.sv``, clocked on the rising edge of clk (50 MHz), with about 23 flip-flops and one latch.
+gw_cal chooses the well-bias code at start-up. It searches for the smallest code (0 to 15, code n targets -0.1 V - n x 33.3 mV) at which the replica column stops leaking, holds that code and asserts done. It is synthesisable SystemVerilog in ``logic/gw_cal.sv``, clocked on the rising edge of clk (50 MHz), with 23 flip-flops behind the kit's integrated clock-gate cell.
 
 Ports
 -----
@@ -180,12 +180,16 @@ replica_pre_b is held low outside a search, so every replica control is low ther
 Clock gating
 ------------
 
-The state registers run on a gated clock, ``clk`` AND a latched enable. The latch is transparent while clk is low. The enable is high while a search runs and in idle while cal_en and clamp_rel are both high. After done, and in idle with cal_en low, only the latch's clock input toggles. The latch has no reset, because the sky130hd flow maps only plain latches. Its input depends only on reset registers and on inputs, so it is known after the first low phase of clk.
+The state registers run on ``state_clock``, the output of the kit's integrated clock-gate cell ``sky130_fd_sc_hd__dlclkp_1`` (instance ``clock_gate``), which the RTL instantiates at clk. Its latch is transparent while clk is low and holds the enable while clk is high, so the gated clock carries no runt pulse. The enable is high while a search runs and in idle while cal_en and clamp_rel are both high. After done, and in idle with cal_en low, only the cell's own clock input stage toggles.
+
+The cell is the only load on clk, so clock-tree synthesis buffers only the gated net: the routed netlist holds three clock buffers and one dummy load cell, all on ``state_clock``, and nothing on clk but the cell. With the gate built from a plain latch and an and2 gate, the tree put eight buffers on clk ahead of the gate (a tree to the and2 gate, a separate one to the latch, and three delay buffers balancing the two), and they kept running after done. gw_cal alone in its done state, clock running, tt 27 C, then drew 8.84 uA, and now draws 0.36 uA. The flow times the enable against clk as a clock-gating check; its worst slacks are 12.93 ns setup (slow corner) and 0.80 ns hold (fast corner).
+
+The cell's latch has no reset. Its input depends only on reset registers and on inputs, so it is known after the first low phase of clk. Synthesis takes the cell from the kit's Liberty and leaves it as instantiated; the Icarus benches read the kit's functional model.
 
 Verification
 ------------
 
-Run both Icarus benches from the project root with ``make rtl`` (or ``bash logic/run_rtl.sh``). The runner prints ``failures = N`` and ``reset_unknown_outputs = N`` last, and signoff runs it as the command bench ``rtl`` for the rows logic_bench and logic_reset. It exits non-zero when a bench does not compile, stops with an error, or leaves out its figure line.
+Run both Icarus benches from the project root with ``make rtl`` (or ``bash logic/run_rtl.sh``). Both this run and the gate-level one compile the kit's functional cell models (``primitives.v`` and ``sky130_fd_sc_hd.v`` under ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog``, with ``/opt/pdk`` when PDK_ROOT is unset), which hold the clock-gate cell. The runner prints ``failures = N`` and ``reset_unknown_outputs = N`` last, and signoff runs it as the command bench ``rtl`` for the rows logic_bench and logic_reset. It exits non-zero when a bench does not compile, stops with an error, or leaves out its figure line.
 
 ``logic/tb/gw_cal_tb.sv`` drives gw_cal through a model of the well and the replica. The well is clamped at 0 V until clamp_rel and then slews toward the code's target (0.245 mV/ns down and 0.167 mV/ns up, the slowest code steps measured on the first pump). The droop decision is leaky when the well's mean over the window sits more than half a step above the target of the case's passing code. Both decisions arrive 1.2 ns after their strobe edge and are held between strobes, and each case starts them on the wrong value, so a capture on the strobe edge itself fails. The bench runs 27 cases: a replica that passes from each code 0 to 15, one that never passes, two with an unresolved reference, bias_en falling in a wait, in a window and in the fifth window, rst_n pulsed in a wait and in a window, cal_en falling in a wait and in a window, and cal_en low. It checks the code of every window and the final code, done, cal_fail, the number of windows, the cycles to done, each edge of the table above, and that no output and no state clock edge follows done. Each failure is printed with its case.
 
@@ -193,4 +197,4 @@ Run both Icarus benches from the project root with ``make rtl`` (or ``bash logic
 
 The planted fault ``tests/faults/search_bit.patch`` moves the trial-bit mask one place down. ``tests/test_rtl.py`` applies it to a copy and expects failures, and also checks that the clean design passes and that a missing or truncated design, a missing simulator or a missing figure line stops the runner.
 
-The figures in this page come from the RTL in Icarus Verilog 13 (``bash logic/run_rtl.sh`` on commit e82c86c). ``make rtl-gates`` (``bash logic/run_rtl.sh --gates``) runs both benches on the routed gate netlist ``cells/gw_cal.v`` with the kit's functional cell models, and on commit 2eb4e3d's netlist it also gives 27 cases with no failure and no unknown output. The first trial of the routed netlist runs on transistors against the replica in the cal_trial bench.
+The figures in this page come from the RTL in Icarus Verilog 13 (``bash logic/run_rtl.sh`` on commit e82c86c, and unchanged with the clock-gate cell on commit cb479ae). ``make rtl-gates`` (``bash logic/run_rtl.sh --gates``) runs both benches on the routed gate netlist ``cells/gw_cal.v`` with the kit's functional cell models, and on commit 51894c8's netlist it also gives 27 cases with no failure and no unknown output. The first trial of the routed netlist runs on transistors against the replica in the cal_trial bench.
