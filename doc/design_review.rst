@@ -266,3 +266,25 @@ Review of the changed plan
      - When rref has not passed its trip by the end of the first window, gw_cal ends the search at once with done and code 15, and cal_fail stays low.
      - rtl bench cases with an unresolved reference end at code 15 with cal_fail low after 103 cycles (RTL in Icarus). The model's search takes the same exit, and at tt 27 C, ss and fs, -40 C every seed ends that way. The trip itself is still wrong on floating lines at 27 C (replica_resolved_trip in signoff/pending).
      - yes, open
+
+Review of the second landing
+----------------------------
+
+The landed netlists, logic, layout and documents were read again block by block, with held-out runs on the whole macro. Four of its findings are worked into the design below. S1 to S5, S7, S10 and S11 (the replica comparator, the reference scaling, the resolved trip, the replica sample, the waits, the model's typed-in parameters, the drawn column's matching and a row on the chosen code) are not yet, and the open items keep their rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - S6
+     - medium
+     - With bias_en falling while the clock runs, the pump keeps stroking into the closed clamp, so the well never stays within 10 mV of vss. The power-up bench stopped the clock 0.3 us after the fall and missed it.
+     - gw_bias gates the pump's enable with clamp_rel in the vdd domain (xpump_gate), and an and2 with one input tied high on the phase path (xphase_match) keeps the stroke flop's decision margin. clamp_rel falls at once with bias_en, so no stroke starts once the clamp closes.
+     - powerup runs the clock 2.2 us after the fall and prints the clamped band and the largest forward bias. Clamped band 0.84 to -0.32 mV at ss, -40 C and 1.32 to -0.01 mV at ff, 105 C, 1.62 V, against 0.83 to -13.35 and 1.28 to -13.08 mV before, forward bias while clamped 0.148 and 0.168 V (schematic, commit 480fe8b). The first strokes after the release at power-up still forward-bias xboost_hold_a by 1.13 V at ss and 0.98 V at ff, with or without the gate, and a pump resting over about 0.1 ms at ff, 105 C loses out_gate_b's lift (pump_cold_stroke and pump_rest_decay in the open items).
+     - yes, open
