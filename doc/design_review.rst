@@ -288,3 +288,21 @@ The landed netlists, logic, layout and documents were read again block by block,
      - gw_bias gates the pump's enable with clamp_rel in the vdd domain (xpump_gate), and an and2 with one input tied high on the phase path (xphase_match) keeps the stroke flop's decision margin. clamp_rel falls at once with bias_en, so no stroke starts once the clamp closes.
      - powerup runs the clock 2.2 us after the fall and prints the clamped band and the largest forward bias. Clamped band 0.84 to -0.32 mV at ss, -40 C and 1.32 to -0.01 mV at ff, 105 C, 1.62 V, against 0.83 to -13.35 and 1.28 to -13.08 mV before, forward bias while clamped 0.148 and 0.168 V (schematic, commit 480fe8b). The first strokes after the release at power-up still forward-bias xboost_hold_a by 1.13 V at ss and 0.98 V at ff, with or without the gate, and a pump resting over about 0.1 ms at ff, 105 C loses out_gate_b's lift (pump_cold_stroke and pump_rest_decay in the open items).
      - yes, open
+   * - S8
+     - medium
+     - gw_cal's clock gate was a latch and an and2 gate, which clock-tree synthesis split, so eight clock buffers before the gate ran after done and drew 8.8 uA of gw_cal's 9.3 uA in done. Standby was 37.96 uA against 40.
+     - The kit's integrated clock-gate cell (sky130_fd_sc_hd__dlclkp_1) gates gw_cal's clock at its input, so the clock tree buffers only the gated net.
+     - flow: 0 routed violations, worst setup slack 10.81 ns and hold slack 0.202 ns, 4 clock buffers, all on the gated net, against 12 with 8 ungated (commit cb479ae). rtl and rtl-gates: 0 failures and 0 unknown outputs. gw_cal alone draws 0.356 uA in done (tt, 27 C), and standby prints gw_cal's share from its own supply port: 0.361 of 29.61 uA at tt (commit 69ae6b1).
+     - yes
+   * - S9
+     - medium
+     - CI took 72 min 56 s. The five function runs held 130 of about 230 CPU-minutes of decks, standby ran alone at the end, and the planted faults took another 15 minutes, most of it the short pull-up's five leak runs one after another.
+     - The standby row runs right after the function rows. The leak bench simulates one column of each checkerboard phase and scales the pair by eight (2.2 CPU-seconds a run against 53 to 60). The function run itself stays at about 10.5 CPU-minutes alone at tt and 3.85 GB, because looser integration moved its figures and the kit's model sets the memory (design notes, Function run too long for CI).
+     - CI prints its wall time, each deck's CPU time and their total.
+     - yes
+   * - S12
+     - low
+     - Documents contradicted each other and the netlists, several figures named no run, some files cited documents by file name, and the datasheet counted code 15 against a target of 16 as a calibration within one code.
+     - The datasheet is rewritten as a user guide with pin polarities, a truth table, timing and electrical tables and absolute maximum ratings, each figure naming its run. The sample instant, the reference count, abstol, the power-up lift and the memory a run holds are corrected where they disagreed with the netlists, documents are cited by title, and the datasheet says that where the leakage is too small to resolve the search holds code 15 and chooses no code.
+     - Reading. ctrl_pins gives gw_ctrl's input capacitance, setup and hold (commits 843c59f and 5bd67d4, outside CI).
+     - yes
