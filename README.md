@@ -79,7 +79,7 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, Python 3 with
 | `make crossings` | runs the short benches at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`) |
 | `make cellmargin` | runs read disturb at sf and write at fs over 30 mismatch seeds at both well levels |
 
-`.ci/run` installs what is missing, makes the Python environment in `build/venv`, runs `make check`, and prints each run's CPU time, `signoff/pending` and its own wall time. The last three targets are longer than CI allows, and their results are recorded in the design notes.
+`.ci/run` installs what is missing, makes the Python environment in `build/venv`, runs `make check`, and prints each run's CPU time and their total, `signoff/pending` and its own wall time. The last three targets are longer than CI allows, and their results are recorded in the design notes.
 
 ## Using the macro
 
@@ -100,6 +100,6 @@ The datasheet in doc/ is the user guide. It gives the pins and their polarity, t
 | tests/ | pytest tests of the generators and measurements; cases/ holds inputs written here |
 | doc/ | the datasheet, gw_cal's description, the model's sweeps, design review, design notes and the attempts on rows not met |
 
-All 16 columns of the macro are the extracted column in every macro bench, with its wiring and junction capacitance, so no column is carried as an estimated load. The replica column, the row drivers, the control and the well bias are schematics with estimated wire loads. gw_cal is the routed gate netlist as kit cells without extracted wiring. Only the standby bench simulates it, starting in its done state; func, bldiff and access hold cal_en low and simulate gw_macro_idle, in which kit tie cells hold gw_cal's outputs at its done state, because the routed logic adds about 60% to a macro run's CPU time and 1.1 GB to its memory.
+All 16 columns of the macro are the extracted column in every macro bench, with its wiring and junction capacitance, so no column is carried as an estimated load. The array leakage bench holds one extracted column of each checkerboard phase and scales their current by eight, which at nominal matching is the whole array. The replica column, the row drivers, the control and the well bias are schematics with estimated wire loads. gw_cal is the routed gate netlist as kit cells without extracted wiring. Only the standby bench simulates it, starting in its done state, in a generated copy of gw_macro (gw_macro_cal_supply) that gives gw_cal's supply a port of its own so that its share of the current can be read; func, bldiff and access hold cal_en low and simulate gw_macro_idle, in which kit tie cells hold gw_cal's outputs at its done state, because the routed logic adds about 60% to a macro run's CPU time and 1.1 GB to its memory.
 
 The dose model is part of the benches only. `tools/dose_overlay.py` reads the bit cell and adds, beside every cell NMOS of the array and the replica, an nfet_01v8 of the same size with m = 0.2 whose gate is raised by the corner parameter edge_dvt (0.2 V for the higher dose). `make generated` rewrites every generated bench file.
