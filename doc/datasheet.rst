@@ -315,14 +315,14 @@ Electrical characteristics
      - 1.2 V
      - 1.2 V
      - Every bench. Other levels are not characterised.
-   * - Active current per read
-     - not characterised
-     - not characterised
-     - No bench prints it yet.
-   * - Active current per write
-     - not characterised
-     - not characterised
-     - No bench prints it yet.
+   * - Active current, reads at 50 MHz
+     - 356 uA (12.8 pJ a read)
+     - 440 uA (ff)
+     - func, mean of vdd, vdda and vref over 16 reads of the complement, with the bench's 16 output load buffers; tt, ss and ff on commit 3771cc2, sf and fs on commit 6032134; extracted columns. ss 305, sf 403, fs 310 uA
+   * - Active current, writes at 50 MHz
+     - 373 uA (13.4 pJ a write)
+     - 465 uA (ff)
+     - as the read current, over 16 writes. ss 322, sf 429, fs 335 uA
    * - Standby current after calibration, clock running, no access
      - 23.50 uA
      - 23.50 uA (limit 40 uA)
