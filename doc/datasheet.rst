@@ -279,7 +279,7 @@ The benches drive every input through 100 ohm from a source with 0.1 ns edges, a
    * - clk rise to dout valid
      - not characterised
      - 11.37 ns at ss
-     - access, CI run of commit 2eb4e3d, extracted columns. The limit is 14 ns at ss and 1.62 V.
+     - access, CI run of commit 0451786, extracted columns. The limit is 14 ns at ss and 1.62 V.
    * - clk fall to dout valid
      - not characterised
      - 1.31 ns at ss
@@ -338,9 +338,9 @@ Electrical characteristics
    * - Well settle time from the clamp release
      - 1.56 us at code 15
      - 1.92 us (fs, code 15)
-     - settle; tt from commit 753e590, worst from the CI run of commit 2eb4e3d, schematic
+     - settle, CI run of commit 0451786, schematic
    * - Well ripple
-     - 13.3 mV at code 0
+     - 13.1 mV at code 0
      - 14.1 mV (sf, code 0)
      - as the settle time
    * - Input capacitance, clk (gw_ctrl only)
@@ -469,12 +469,12 @@ Dose levels
 
 Dose is a bench model. Beside every cell NMOS of the array and the replica, an nfet_01v8 of one fifth of its width (m = 0.2) has its gate raised by edge_dvt, which lowers the edge device's threshold by that much. The sign-off corners use edge_dvt = 0.2 V (the higher dose), and the lower dose is 0.1 V. The two levels stand for a lower and a higher dose. The model is not calibrated to a dose in rad, and no measurement here ties a threshold shift to one.
 
-The mechanism and the remedy follow Clark 2008, "Total ionizing dose effects and area efficient mitigation for SRAM". In the section on TID effects in CMOS circuits, dose lowers the threshold of the parasitic devices at the trench edge until their current dominates the leakage. In the section on NMOS reverse body bias for SRAM TID mitigation, reverse body bias cuts off-state leakage by up to two orders of magnitude for a loss of 5 to 10% of on-current. The section on experimental results on 130 and 90 nm technologies irradiates two-edge NMOS to 1 Mrad(Si). In this macro, with edge_dvt at 0.2 V, the well at -0.6 V holds the array's hold leakage at 0.28 of its level at 0 V (worst at fs, 105 C) and keeps at least 0.864 of the cell read current (worst at ss), from the hold_leakage_ratio and read_current_ratio rows of the CI run of commit 2eb4e3d.
+The mechanism and the remedy follow Clark 2008, "Total ionizing dose effects and area efficient mitigation for SRAM". In the section on TID effects in CMOS circuits, dose lowers the threshold of the parasitic devices at the trench edge until their current dominates the leakage. In the section on NMOS reverse body bias for SRAM TID mitigation, reverse body bias cuts off-state leakage by up to two orders of magnitude for a loss of 5 to 10% of on-current. The section on experimental results on 130 and 90 nm technologies irradiates two-edge NMOS to 1 Mrad(Si). In this macro, with edge_dvt at 0.2 V, the well at -0.6 V holds the array's hold leakage at 0.28 of its level at 0 V (worst at fs, 105 C) and keeps at least 0.864 of the cell read current (worst at ss), from the hold_leakage_ratio and read_current_ratio rows of the CI run of commit 0451786.
 
 Area
 ----
 
-The drawn bit column is 32.44 by 154.27 um (5,004 um2, ``make layout`` on commit 753e590), and it passed DRC, LVS and extraction in its own configuration in the CI run of commit 2eb4e3d. The columns do not yet abut, because the word lines end on one side.
+The drawn bit column is 32.44 by 154.27 um (5,004 um2, ``make layout`` on commit 753e590), and it passed DRC, LVS and extraction in its own configuration in the CI run of commit 0451786. The columns do not yet abut, because the word lines end on one side.
 
 The macro is not drawn beyond the column. The table below is an estimate from the blocks, not a layout.
 
