@@ -1,9 +1,10 @@
 * Pump idle state
 * The boost, lift and flying nodes hang on capacitors alone, so an operating point would leave them wherever junction leakage puts them, up to vdd.
 * Each bench starts them as the pump's own cycle leaves them with drive low: side a precharged with its vss switch on, side b delivering with its output switch on.
+* A bench that starts with the clamp closed gives armed=0, where both vss-switch kicks are held high and side a's boost node sits at vss.
 * Connect the ports to the pump's nodes by their hierarchical names, and give the well level that the bench starts from.
 .subckt gw_pump_idle drive drive_b slave slave_b master master_b boost_a boost_b out_gate_a out_gate_b fly_a fly_b
-+ open_a open_b kick_out_a kick_out_b kick_ground_a kick_ground_b plate_a plate_b well=0
++ open_a open_b kick_out_a kick_out_b kick_ground_a kick_ground_b plate_a plate_b well=0 armed=1
 
 * hold the state flop at drive low, master and slave alike
 * The slave and master ports are the kit edfxbp_1's inner nodes a_1591_413#, a_791_264#, a_986_413# and a_1150_159#.
@@ -23,13 +24,13 @@
 .ic v(open_b)={vdd}
 .ic v(kick_out_a)=0
 .ic v(kick_out_b)={vdd}
-.ic v(kick_ground_a)=0
+.ic v(kick_ground_a)={vdd*(1-armed)}
 .ic v(kick_ground_b)={vdd}
 .ic v(plate_a)={vdd}
 .ic v(plate_b)=0
 
 * start each side in its own phase
-.ic v(boost_a)={-vdd}
+.ic v(boost_a)={-vdd*armed}
 .ic v(boost_b)=0
 .ic v(out_gate_a)={well}
 .ic v(out_gate_b)={well+vdd}

@@ -52,7 +52,7 @@ xpump_idle xbias.xpump.drive xbias.xpump.drive_b
 + xbias.xpump.xstate.a_1591_413# xbias.xpump.xstate.a_791_264# xbias.xpump.xstate.a_986_413# xbias.xpump.xstate.a_1150_159#
 + xbias.xpump.boost_a xbias.xpump.boost_b xbias.xpump.out_gate_a xbias.xpump.out_gate_b
 + xbias.xpump.fly_a xbias.xpump.fly_b
-+ xbias.xpump.open_a xbias.xpump.open_b xbias.xpump.kick_out_a xbias.xpump.kick_out_b xbias.xpump.kick_ground_a xbias.xpump.kick_ground_b xbias.xpump.plate_a xbias.xpump.plate_b gw_pump_idle well=0
++ xbias.xpump.open_a xbias.xpump.open_b xbias.xpump.kick_out_a xbias.xpump.kick_out_b xbias.xpump.kick_ground_a xbias.xpump.kick_ground_b xbias.xpump.plate_a xbias.xpump.plate_b gw_pump_idle well=0 armed=0
 
 * well junctions of the array in hold, 256 cells of 2.5 by 1.6 um, bitlines precharged
 * The areas are the drawn cell's, where no two devices share a diffusion. The column's periphery sits in the substrate.

@@ -33,7 +33,7 @@ xpump_gate pump_en clamp_rel vss vss vdd vdd pump_run sky130_fd_sc_hd__and2_1 ; 
 xphase_match phase vdd vss vss vdd vdd phase_run sky130_fd_sc_hd__and2_1 ; two gate loads in the pump
 
 * pump and clamp
-xpump phase_run pump_run vpw vdd vss gw_pump
+xpump phase_run pump_run clamp_rel vpw vdd vss gw_pump
 xclamp clamp_gate vpw vss gw_clamp
 
 * decouple the well

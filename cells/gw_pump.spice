@@ -1,5 +1,5 @@
 * Well pump, negative, two flying caps
-.subckt gw_pump phase en vpw vdd vss
+.subckt gw_pump phase en armed vpw vdd vss
 
 * delay the phase past the comparator decision
 * Eight short delay cells stand in for two long ones, because the long hvt PMOS of the dlygate cells fail the model check at ss, -40 C.
@@ -26,8 +26,13 @@ xopen_b drive kick_out_a vss vss vdd vdd open_b sky130_fd_sc_hd__nor2_1
 * kick the boost pairs
 xkick_out_a open_a vss vss vdd vdd kick_out_a sky130_fd_sc_hd__buf_2
 xkick_out_b open_b vss vss vdd vdd kick_out_b sky130_fd_sc_hd__buf_2
-xkick_ground_a open_b vss vss vdd vdd kick_ground_a sky130_fd_sc_hd__inv_2
-xkick_ground_b open_a vss vss vdd vdd kick_ground_b sky130_fd_sc_hd__inv_2
+
+* hold both vss-switch kicks high until the clamp is released
+* A boost node powers up at vss. Kicked up from there at the first stroke, it forward-biased its hold PMOS's
+* drain by about 1.1 V before the other side's boost turned that PMOS on. With both kicks high while clamped,
+* each boost node's first move after the release is down to -vdd, as in a running pump.
+xkick_ground_a open_b armed vss vss vdd vdd kick_ground_a sky130_fd_sc_hd__nand2_2 ; as strong as the inv_2 it replaces
+xkick_ground_b open_a armed vss vss vdd vdd kick_ground_b sky130_fd_sc_hd__nand2_2 ; as xkick_ground_a
 
 * drive the bottom plates
 * The drivers are 5 V devices, because the boost edges reach each plate through the switch gates and the flying cap and kick it past either rail.
