@@ -7,7 +7,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-BENCHES = {"settle.sp": "xbias.xpump", "droop_pumped.sp": "xbias.xpump", "macro_released.spice": "xmacro.xbias.xpump"}
+BENCHES = {"settle.sp": "xbias.xpump", "droop_pumped.sp": "xbias.xpump", "cal_harness.spice": "xbias.xpump",
+           "macro_released.spice": "xmacro.xbias.xpump"}
 
 
 def joined(text):
@@ -105,3 +106,11 @@ def test_swapped_ports_fail(tmp_path, monkeypatch):
     monkeypatch.setitem(globals(), "ROOT", tmp_path)
     with pytest.raises(AssertionError, match="lands on"):
         check_bench("settle.sp", "xbias.xpump")
+
+
+def test_every_idle_instance_is_checked():
+    print("every bench that starts the pump idle is in the checked list")
+    starting = sorted(path.name for path in (ROOT / "benches").iterdir()
+                      if path.name != "pump_idle.spice" and path.is_file()
+                      and any(line.startswith("xpump_idle ") for line in joined(path.read_text(errors="replace"))))
+    assert starting == sorted(BENCHES)
