@@ -45,7 +45,7 @@ xpump_idle xbias.xpump.drive xbias.xpump.drive_b
 + xbias.xpump.xstate.a_1591_413# xbias.xpump.xstate.a_791_264# xbias.xpump.xstate.a_986_413# xbias.xpump.xstate.a_1150_159#
 + xbias.xpump.boost_a xbias.xpump.boost_b xbias.xpump.out_gate_a xbias.xpump.out_gate_b
 + xbias.xpump.fly_a xbias.xpump.fly_b
-+ xbias.xpump.open_a xbias.xpump.open_b xbias.xpump.kick_out_a xbias.xpump.kick_out_b xbias.xpump.kick_ground_a xbias.xpump.kick_ground_b xbias.xpump.plate_a xbias.xpump.plate_b gw_pump_idle well=0
++ xbias.xpump.open_a xbias.xpump.open_b xbias.xpump.kick_out_a xbias.xpump.kick_out_b xbias.xpump.kick_ground_a xbias.xpump.kick_ground_b xbias.xpump.plate_a xbias.xpump.plate_b gw_pump_idle well=0 armed=0
 
 * replica on the regulated well, its cells holding 0 on q
 xreplica replica_pre_b replica_enable replica_sample replica_strobe leaky resolved vdda vdd vss vpw gw_replica
