@@ -425,7 +425,7 @@ Changing code_in
 Stopping the clock
     The pump runs only while clk runs and the clamp is released. Bring bias_en low before you stop clk, because the clamp closes on bias_en without a clock, within 50.1 ns at ss and 50.2 ns at ff (powerup, schematic, commit 480fe8b), with up to 0.55 mA of clamp current (powerup at ss, circuits of commit dcfe683). With the clock stopped, raising bias_en leaves the clamp closed until the clock runs again. If the clock stops with the clamp open, the divider lifts the well through 0 V in a few microseconds and forward-biases the cell junctions. A code chosen by gw_cal is kept while bias_en is low, and the well returns to it when bias_en rises again.
 
-    With the clamp closed and the clock running, the pump rests, because its enable is gated by the clamp release. Over 2.2 us of clock after bias_en falls the well stays between 0.84 mV above and 0.32 mV below vss at ss, -40 C, and between 1.32 mV above and 0.01 mV below vss at ff, 105 C, 1.62 V, and no pump or comparator junction is forward-biased past 0.17 V in that time (powerup, schematic, commit 480fe8b). The first strokes after the release at power-up still forward-bias a boost-hold junction (see Absolute maximum ratings).
+    With the clamp closed and the clock running, the pump rests, because its enable is gated by the clamp release. Over 2.2 us of clock after bias_en falls the well stays between 0.84 mV above and 0.32 mV below vss at ss, -40 C, and between 1.32 mV above and 0.01 mV below vss at ff, 105 C, 1.62 V, and no pump or comparator junction is forward-biased past 0.17 V in that time (powerup, schematic, commit 480fe8b). The supply ramp at power-up still forward-biases a boost-hold junction (see Absolute maximum ratings).
 
 Access during calibration
     done stays low while cal_en is low, also after a finished search, so never wait for done with cal_en low. The access path does not depend on gw_cal, the clamp or the code. Reads and writes work at the cell level with the well at 0 V and at -0.6 V, where no cell flipped in read disturb at sf, 105 C and every cell was written at fs, -40 C, over 30 mismatch seeds each (make cellmargin, commit fd35c1a, schematic cell with the first junction estimates). In the function bench the well stays between -0.618 and -0.559 V at code 15 while the bench writes and reads, and every bit reads back (func at tt, ss and ff, extracted columns, commit 3771cc2). No bench runs accesses while gw_cal runs its windows. The array shares the well with the replica, and access currents couple into the well, so hold ce low from the release of rst_n until done rises.
@@ -462,7 +462,7 @@ Stay inside these limits at all times. Beyond them the macro is not characterise
 
 The pump, clamp, level shifters and divider switches use the kit's 5 V devices (g5v0d10v5), which see up to about vdd plus the magnitude of the well voltage, 2.6 V at 1.98 V and code 15.
 
-The first strokes after the clamp release at power-up forward-bias a boost-hold junction of the pump by 1.13 V at ss, -40 C and 0.98 V at ff, 105 C, 1.62 V, because the boost nodes start at vss instead of -vdd (powerup, schematic, commit 480fe8b). This stays an open item (pump_cold_stroke), beside the limit of 0.3 V that the settle bench holds from a warm pump.
+During the supply ramp at power-up the pump's vss-switch kicks rise with vdd and couple its boost nodes above vss, which forward-biases a boost-hold junction by up to 0.956 V at ss, -40 C and 0.632 V at ff, 105 C, 1.62 V, with about 0.16 uA over the 1 us ramp of the power-up bench (powerup, schematic, commit 637421f). This stays an open item (pump_cold_stroke), beside the limit of 0.3 V that the settle bench holds from a warm pump.
 
 Dose levels
 -----------

@@ -606,3 +606,7 @@ The last CI run (commit 2eb4e3d, on the same bias block as commit cc51dca) gave 
 Function run too long for CI
     CI took 72 min 56 s, and the five function runs held about 130 of its 230 CPU-minutes of decks. Alone on the machine a function run takes 10.5 CPU-minutes at tt (630 CPU-seconds, 3.85 GB), so most of CI's 26 CPU-minutes a run came from seven runs sharing the memory bus. A 400 ns cut of the deck spent 68% of its time loading the device equations and took 5.7 Newton iterations for each of 1,732 time points, about 75 points in every clock cycle, of which about 18 are the 1 ns step bound between edges. The well's rise at the start (see above) was mended, but the run's CPU did not move (640 against 630 CPU-seconds at tt).
     Looser integration was tried and not adopted. ``.option trtol=14`` cut the CPU by 14 to 20% (tt 537 against 627, ss 615 against 760, ff 498 against 619 CPU-seconds, three runs at once), and every bit still read back within 5 mV of the default run, but the well's lowest level moved from -0.618 to -0.637 V at ff, the device bound from 2.162 to 2.182 V and the write current at ss from 322 to 312 uA. reltol 2e-3 saved 15% of the iterations, abstol 1e-10 and vntol 1e-5 3%, and a 2 ns step bound none. These are ``signoff sim signoff/grudge_well.toml func --corner tt,ss,ff`` with and without the option on commit 3771cc2, and 400 ns cuts of the tt deck for the other options. The memory of a run is set by the kit's model, which holds about 1 MB for each transistor instance whatever its size (200 and 400 identical nfet_01v8 took 227 and 422 MB), so 5,600 instances hold 3.85 GB and a function run cannot come under 3 GB without dropping parts of the macro. CI now saves its time elsewhere: the standby row runs right after the function rows instead of last, the leak bench and with it the planted short pull-up take seconds, and gw_cal's clock gate cut standby's own run. One .ci/run on a clean clone of commit 0451786 then took 20 min 59 s, with 91.3 CPU-minutes of decks (the function runs 626 to 776 CPU-seconds each) and 54 s of planted faults.
+
+Pump's first stroke forward-biased a boost-hold junction
+    At power-up every boost node of the pump starts at vss. In the pump's rest state side a's vss-switch kick is low, where its boost node should sit at -vdd, so the first stroke after the release kicked that node from vss to about +vdd. Its hold PMOS (xboost_hold_a, drain on the boost node, n-well at vss) only turns on once side b's boost node falls, a gate later, and until then the drain junction carried the kick at 1.129 V of forward bias at ss, -40 C and 0.984 V at ff, 105 C, 1.62 V (powerup, commit 480fe8b). The vss-switch kicks are now nand2_2 gates of the phase and clamp_rel, so both kicks stay high while the clamp is closed and every boost node rests at vss with its kick high. After the release each boost node's first move is down to -vdd, as in a running pump. A 2.6 us cut of the power-up deck at ss showed what is left: both kicks now rise with vdd during the supply ramp and couple both boost nodes up to 0.953 and 0.956 V at 1.74 us through about 0.16 uA of junction current. Side b's kick rose with vdd before the change as well, under the larger first-stroke figure. The largest forward bias of the run fell to 0.956 V at ss (at 1.74 us, in the ramp) and 0.632 V at ff (at 1.71 us), the clamped band and the clamp's closing are unchanged (0.84 to -0.33 mV and 50.3 ns at ss, 1.32 to -0.01 mV and 50.2 ns at ff), and settle at every corner and both codes still meets its rows (1.924 us at fs code 15, 14.08 mV at sf code 0, and 0.210 V of forward bias at ss code 0 against 0.223 V before). These are ``signoff sim signoff/grudge_well.toml powerup --corner ss`` and ``--corner ff --at vdd=1.62``, and ``settle --corner tt,ss,ff,sf,fs --at code=0,15``, schematic, on commit 637421f. At ff the bench still stops on its own check that the well settles within 2 us of the first release, as it did before the change.
+

@@ -286,7 +286,7 @@ The landed netlists, logic, layout and documents were read again block by block,
      - medium
      - With bias_en falling while the clock runs, the pump keeps stroking into the closed clamp, so the well never stays within 10 mV of vss. The power-up bench stopped the clock 0.3 us after the fall and missed it.
      - gw_bias gates the pump's enable with clamp_rel in the vdd domain (xpump_gate), and an and2 with one input tied high on the phase path (xphase_match) keeps the stroke flop's decision margin. clamp_rel falls at once with bias_en, so no stroke starts once the clamp closes.
-     - powerup runs the clock 2.2 us after the fall and prints the clamped band and the largest forward bias. Clamped band 0.84 to -0.32 mV at ss, -40 C and 1.32 to -0.01 mV at ff, 105 C, 1.62 V, against 0.83 to -13.35 and 1.28 to -13.08 mV before, forward bias while clamped 0.148 and 0.168 V (schematic, commit 480fe8b). The first strokes after the release at power-up still forward-bias xboost_hold_a by 1.13 V at ss and 0.98 V at ff, with or without the gate, and a pump resting over about 0.1 ms at ff, 105 C loses out_gate_b's lift (pump_cold_stroke and pump_rest_decay in the open items). With the gate and the mended idle state of the macro decks, the settle bench's largest forward bias at ss, code 0 moved from 0.188 to 0.223 V, against 0.3 V (CI runs of commits 2eb4e3d and 0451786).
+     - powerup runs the clock 2.2 us after the fall and prints the clamped band and the largest forward bias. Clamped band 0.84 to -0.32 mV at ss, -40 C and 1.32 to -0.01 mV at ff, 105 C, 1.62 V, against 0.83 to -13.35 and 1.28 to -13.08 mV before, forward bias while clamped 0.148 and 0.168 V (schematic, commit 480fe8b). The first stroke after the release at power-up forward-biased xboost_hold_a by 1.13 V at ss and 0.98 V at ff. Both vss-switch kicks are now held high while the clamp is closed, and the largest forward bias of the power-up bench is 0.956 V at ss and 0.632 V at ff, now in the supply ramp (commit 637421f). That and a pump resting over about 0.1 ms at ff, 105 C, which loses out_gate_b's lift, stay open (pump_cold_stroke and pump_rest_decay in the open items). With the gate and the mended idle state of the macro decks, the settle bench's largest forward bias at ss, code 0 moved from 0.188 to 0.223 V, against 0.3 V (CI runs of commits 2eb4e3d and 0451786), and with the kicks held high it is 0.210 V (settle, commit 637421f).
      - yes, open
    * - S8
      - medium
