@@ -324,9 +324,9 @@ Electrical characteristics
      - 465 uA (ff)
      - as the read current, over 16 writes. ss 322, sf 429, fs 335 uA
    * - Standby current after calibration, clock running, no access
-     - 23.50 uA
-     - 23.50 uA (limit 40 uA)
-     - standby, tt only, commit 6032134, extracted columns and routed gw_cal with its integrated clock gate
+     - 23.54 uA
+     - 23.54 uA (limit 40 uA)
+     - standby, tt only, CI run of commit ff7ff2b, extracted columns and routed gw_cal with its integrated clock gate
    * - vref current, well regulated
      - 1.36 uA
      - not characterised
@@ -392,7 +392,7 @@ Electrical characteristics
      - none
      - A probe only. Every bench leaves it unloaded.
 
-The standby current splits into 22.10 uA from vdd, which carries the periphery, the pump, the isolation junctions and gw_cal's 0.36 uA, 1.36 uA from vref, and 0.04 uA from vdda (standby, tt, commit 6032134). gw_cal's share is read from a supply port of its own in a bench copy of the macro.
+The standby current splits into 22.15 uA from vdd, which carries the periphery, the pump, the isolation junctions and gw_cal's 0.36 uA, 1.35 uA from vref, and 0.04 uA from vdda (standby, tt, CI run of commit ff7ff2b). gw_cal's share is read from a supply port of its own in a bench copy of the macro.
 
 Each input capacitance is the charge that the pin's source delivers over one 0.1 ns edge divided by the supply, the larger of the rising and the falling edge, so it holds the Miller charge of the first gate. The kit cells are simulated from their schematic netlists without their layout parasitics, so these figures lie below the kit's Liberty pin capacitances (a flop's data pin takes 1.09 fF here at tt against 1.68 fF in the kit's typical Liberty file). The clk figure is gw_ctrl's share only: clk also drives the pump's comparator and phase logic in gw_bias and the clock input of gw_cal, and rst_n and cal_en also drive gw_cal. Those shares are not characterised.
 
