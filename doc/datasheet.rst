@@ -80,7 +80,7 @@ Every logic pin swings between vss and vdd. The level that acts is given in the 
    * - bias_en
      - high
      - in
-     - High regulates the well. Low clamps it to vss (0 V) within about 56 ns, without a clock.
+     - High regulates the well. Low clamps it to vss (0 V) within tens of nanoseconds (see Stopping the clock), without a clock.
    * - rst_n
      - low
      - in
@@ -197,7 +197,7 @@ Use this sequence:
 
 With vdd at 0 V the divider pulls the well toward vref. In the power-up bench a vref that leads vdd by 0.9 us lifts the well 0.141 V above vss before the clock starts at ss, -40 C, 1.62 V (powerup, schematic, circuits of commit dcfe683). The bench was not run at ff, 105 C on the present pump and divider; on the first pump the lift there was 0.255 V (powerup, schematic, commit e8f94cd).
 
-With cal_en high, gw_cal starts its search once the clamp is released, and starts again from the first trial if the clamp closes before done. Each trial sets a code, waits for the well to reach it, precharges the replica line (rbl) and the reference line (rref) in the last two cycles of the wait, and releases them for a 1 us window. The replica comparator (gw_dcmp) stores the line difference on the clk edge one cycle (20 ns) after the release and compares the change since then at the end of the window. A leaky result raises the code and a pass lowers it. The trials test codes whose lower bits are all ones (7, then 3 or 11, then 1, 5, 9 or 13, then the last bit), so four trials resolve every code from 0 to 15. The gw_cal description (section Search) gives every edge of a trial.
+With cal_en high, gw_cal starts its search once the clamp is released, and starts again from the first trial if the clamp closes before done. Each trial sets a code, waits a fixed time, precharges the replica line (rbl) and the reference line (rref) in the last two cycles of the wait, and releases them for a 1 us window. The replica comparator (gw_dcmp) stores the line difference on the clk edge one cycle (20 ns) after the release and compares the change since then at the end of the window. A leaky result raises the code and a pass lowers it. The trials test codes whose lower bits are all ones (7, then 3 or 11, then 1, 5, 9 or 13, then the last bit), so four trials resolve every code from 0 to 15. The gw_cal description (section Search) gives every edge of a trial. On transistors at tt, 105 C the waits are too short for a step toward 0 V on the array's well load, so a window opens before the well reaches its code and the search ends below the code at which the replica passes. This case fails and is an open item (gw_cal and pump_reruns).
 
 The calibration time counts from the clamp release, in 50 MHz cycles. The waits before the windows are 1.0, 0.8, 0.4 and 0.2 us for trials 1 to 4 and 0.2 us before the fifth window, and each window is 1 us. The times below count cycles of the RTL (rtl bench, Icarus, commit e82c86c) and hold only at 50 MHz:
 
@@ -217,7 +217,7 @@ The calibration time counts from the clamp release, in 50 MHz cycles. The waits 
      - 1
      - 2.06 us
 
-Where the leakage is too small to resolve, calibration does not choose a code. When rref has not fallen past its trip by the end of the first window, the search ends at once with code 15, the strongest bias, and cal_fail low. In the model this happens at every seed at 27 C and below at every corner and dose where the sweep ran, and at 70 C at tt, ss and fs (model_sweep, model with schematic block runs, commit cab3f02). At those points no code meets the model's target, which it gives as 16, so code 15 is a safe default and not a calibration to the leakage. Code 15 keeps the array suppressed if the chip heats up later, and it meets the read-current row at every corner. To calibrate after the chip has warmed up, pulse rst_n low.
+Where the leakage is too small to resolve, calibration does not choose a code. When rref has not fallen past its trip by the end of the first window, the search ends at once with code 15, the strongest bias, and cal_fail low. In the model this happens at every seed at 27 C and below at every corner and dose where the sweep ran, and at 70 C at tt, ss and fs (model_sweep, model with schematic block runs, commit cab3f02). On transistors at tt, 27 C the reference reads resolved in the first window (open item replica_resolved_trip), so the search goes on and ends on an arbitrary code; this case fails. At the model's points no code meets its target, which it gives as 16, so code 15 is a safe default and not a calibration to the leakage. Where the search ends at code 15, that code keeps the array suppressed if the chip heats up later, and it meets the read-current row at every corner. To calibrate after the chip has warmed up, pulse rst_n low.
 
 Normal access
 -------------
@@ -295,7 +295,7 @@ The benches drive every input through 100 ohm from a source with 0.1 ns edges, a
    * - bias_en low to the well within 25 mV of vss
      - not characterised
      - 50.2 ns at ff, 50.1 ns at ss
-     - powerup, schematic, commit 480fe8b
+     - powerup, schematic, commit 480fe8b, without the extracted columns' well capacitance, which lengthens every settle and step
 
 Electrical characteristics
 --------------------------
@@ -326,7 +326,7 @@ Electrical characteristics
    * - Standby current after calibration, clock running, no access
      - 23.54 uA
      - 23.54 uA (limit 40 uA)
-     - standby, tt only, CI run of commit ff7ff2b, extracted columns and routed gw_cal with its integrated clock gate
+     - standby, tt only, CI run of commit ff7ff2b, extracted columns with the kit's cells as schematic netlists without their layout parasitics, which raise the clocked cells' current, and routed gw_cal with its integrated clock gate
    * - vref current, well regulated
      - 1.36 uA
      - not characterised
@@ -338,7 +338,7 @@ Electrical characteristics
    * - Well settle time from the clamp release
      - 1.56 us at code 15
      - 1.92 us (fs, code 15)
-     - settle, CI run of commit 0451786, schematic
+     - settle, CI run of commit 0451786, schematic, without the extracted columns' well capacitance, which lengthens every settle and step
    * - Well ripple
      - 13.1 mV at code 0
      - 14.1 mV (sf, code 0)
@@ -392,7 +392,7 @@ Electrical characteristics
      - none
      - A probe only. Every bench leaves it unloaded.
 
-The standby current splits into 22.15 uA from vdd, which carries the periphery, the pump, the isolation junctions and gw_cal's 0.36 uA, 1.35 uA from vref, and 0.04 uA from vdda (standby, tt, CI run of commit ff7ff2b). gw_cal's share is read from a supply port of its own in a bench copy of the macro.
+The standby current splits into 22.15 uA from vdd, which carries the periphery, the pump, the isolation junctions and gw_cal's 0.36 uA, 1.35 uA from vref, and 0.04 uA from vdda (standby, tt, CI run of commit ff7ff2b, with the kit's cells as schematic netlists without their layout parasitics, which raise the clocked cells' current). gw_cal's share is read from a supply port of its own in a bench copy of the macro.
 
 Each input capacitance is the charge that the pin's source delivers over one 0.1 ns edge divided by the supply, the larger of the rising and the falling edge, so it holds the Miller charge of the first gate. The kit cells are simulated from their schematic netlists without their layout parasitics, so these figures lie below the kit's Liberty pin capacitances (a flop's data pin takes 1.09 fF here at tt against 1.68 fF in the kit's typical Liberty file). The clk figure is gw_ctrl's share only: clk also drives the pump's comparator and phase logic in gw_bias and the clock input of gw_cal, and rst_n and cal_en also drive gw_cal. Those shares are not characterised.
 
@@ -420,10 +420,10 @@ Changing code_in
          - 79 ns
          - 4 ns
 
-    These come from the codestep bench (schematic, circuits of commit dcfe683 at ss and commit 3aaa4c4 at ff, with the same bias block).
+    These come from the codestep bench (schematic, circuits of commit dcfe683 at ss and commit 3aaa4c4 at ff, with the same bias block), without the extracted columns' well capacitance, which lengthens every settle and step.
 
 Stopping the clock
-    The pump runs only while clk runs and the clamp is released. Bring bias_en low before you stop clk, because the clamp closes on bias_en without a clock, within 50.1 ns at ss and 50.2 ns at ff (powerup, schematic, commit 480fe8b), with up to 0.55 mA of clamp current (powerup at ss, circuits of commit dcfe683). With the clock stopped, raising bias_en leaves the clamp closed until the clock runs again. If the clock stops with the clamp open, the divider lifts the well through 0 V in a few microseconds and forward-biases the cell junctions. A code chosen by gw_cal is kept while bias_en is low, and the well returns to it when bias_en rises again.
+    The pump runs only while clk runs and the clamp is released. Bring bias_en low before you stop clk, because the clamp closes on bias_en without a clock, within 50.1 ns at ss and 50.2 ns at ff (powerup, schematic, commit 480fe8b, without the extracted columns' well capacitance, which lengthens every settle and step), with up to 0.55 mA of clamp current (powerup at ss, circuits of commit dcfe683). With the clock stopped, raising bias_en leaves the clamp closed until the clock runs again. If the clock stops with the clamp open, the divider lifts the well through 0 V in a few microseconds and forward-biases the cell junctions. A code chosen by gw_cal is kept while bias_en is low, and the well returns to it when bias_en rises again.
 
     With the clamp closed and the clock running, the pump rests, because its enable is gated by the clamp release. Over 2.2 us of clock after bias_en falls the well stays between 0.84 mV above and 0.32 mV below vss at ss, -40 C, and between 1.32 mV above and 0.01 mV below vss at ff, 105 C, 1.62 V, and no pump or comparator junction is forward-biased past 0.17 V in that time (powerup, schematic, commit 480fe8b). The supply ramp at power-up still forward-biases a boost-hold junction (see Absolute maximum ratings).
 
@@ -544,7 +544,7 @@ The cal_trial bench runs the bias block, the replica and the routed gw_cal as ki
    * - Code of the second trial
      - 3
 
-Both decisions settle within a nanosecond, and gw_cal captures them a whole clock period later. ``make calibrate`` runs the same circuit to done at tt, ss and ff, 105 C, in about 75 CPU-minutes a corner. No whole run is recorded in the project yet, so the chosen codes and times to done come from the rtl bench and the model.
+Both decisions settle within a nanosecond, and gw_cal captures them a whole clock period later. ``make calibrate`` runs the same circuit to done at tt, ss and ff, 105 C, in about 75 CPU-minutes a corner. No whole run is recorded. At tt, 105 C the second trial's window opens before the well has risen to code 3, the replica reads not leaky and the search goes on below the code at which it passes, so the calibration fails there. The chosen codes of the rtl bench and the model do not hold on transistors hot.
 
 Model
 -----
@@ -599,7 +599,7 @@ Figures from ``signoff sim signoff/grudge_well.toml model`` at each corner (comm
      - 15, unresolved
      - none chosen (printed as 100%)
 
-The calibration yield (seeds that end within 8 us and within one code of the target) misses its 90% at ff and sf. There the comparator's residual offset (9.6 mV sigma from dcmp_offset) and its noise estimate (about 1.1 mV) span several codes of droop difference near the target, so the chosen code scatters and some seeds end in cal_fail. At 27 C and -40 C the reference is not resolved in the first window, and every seed ends at code 15 without cal_fail, as the search intends. No code meets the target there (the model gives it as 16), and the bench prints a yield of 100% only because code 15 lies within one code of 16. Those seeds hold code 15 because the leakage is too small to resolve, and none of them is a calibration. At -40 C the agreement only shows that the model counts every path onto rbl, because the held line's current is the sum of the same cell currents. The model sweep page gives the calibration over temperature and dose.
+The calibration yield (seeds that end within 8 us and within one code of the target) misses its 90% at ff and sf. There the comparator's residual offset (9.6 mV sigma from dcmp_offset) and its noise estimate (about 1.1 mV) span several codes of droop difference near the target, so the chosen code scatters and some seeds end in cal_fail. In the model, at 27 C and -40 C the reference is not resolved in the first window, and every seed ends at code 15 without cal_fail, as the search intends. No code meets the target there (the model gives it as 16), and the bench prints a yield of 100% only because code 15 lies within one code of 16. Those seeds hold code 15 because the leakage is too small to resolve, and none of them is a calibration. At -40 C the agreement only shows that the model counts every path onto rbl, because the held line's current is the sum of the same cell currents. The model sweep page gives the calibration over temperature and dose.
 
 Curves
 ------
@@ -610,7 +610,7 @@ Curves
 
 .. figure:: well_settle.png
 
-   The well from 0 V after the clamp release at codes 0 and 15, with the 25 mV bands around the targets (settle bench at tt). The code-step times are given under Operation.
+   The well from 0 V after the clamp release at codes 0 and 15, with the 25 mV bands around the targets (settle bench at tt, without the extracted columns' well capacitance). The code-step times are given under Special cases.
 
 .. figure:: model_sweep.png
 

@@ -520,7 +520,7 @@ Both cases were run again on the cross-coupled pump and the 25 kohm divider unit
      - 551 and 55.9
      - not run
 
-The longer divider resistors carry less current, so at ss the step toward 0 V slowed from 2.99 to 4.41 us (about 0.11 V/us). At ff, 105 C the array's leakage helps lift the well, and the same step takes 2.89 us (about 0.17 V/us). The calibration's second wait of 0.8 us covers a four-code step toward 0 V at that hot rate, with little margin, while at -40 C the well is still rising when that window opens. At -40 C the reference is not resolved in the first window and the search ends there, so the cold shortfall does not reach a second trial. The first run also stopped on a fault of the bench's own: a step that starts inside its new band left no exit from the band to measure. The bench now counts such a step as taking no time.
+The longer divider resistors carry less current, so at ss the step toward 0 V slowed from 2.99 to 4.41 us (about 0.11 V/us). At ff, 105 C the array's leakage helps lift the well, and the same step takes 2.89 us (about 0.17 V/us). At that hot rate a four-code step toward 0 V takes about 0.77 us, just inside the calibration's second wait of 0.8 us, but only on this bench's well, which leaves out the extracted columns' well capacitance; on the array's load the wait is too short (see Calibration waits too short for the array's well). At -40 C the well is still rising when that window opens, and in the model the reference is not resolved in the first window, so the search ends there and the cold shortfall does not reach a second trial. The first run also stopped on a fault of the bench's own: a step that starts inside its new band left no exit from the band to measure. The bench now counts such a step as taking no time.
 
 Well lifted at the start of every macro deck
     In func at tt the well, started at -0.6 V, rose to -0.389 V by 270 ns and needed until 1.3 us to come back, so most reads ran on a well of -0.4 to -0.5 V and standby averaged over the pump's recovery. A 300 ns cut of the func deck with the pump's nodes saved showed the cause. The transient starts from initial conditions, so the kick nets of the pump started at 0 V and stepped to their logic levels at the first point. kick_out_b's step of vdd coupled through the lift capacitor and left out_gate_b at well + 2 vdd instead of well + vdd. At the first strokes that gate fell only to +1.1 V, so side b's output switch stayed on beside its vss switch for 20 ns and fed about 57 uA from vss into the well. The pump's idle state (benches/pump_idle.spice) now also sets the phase gates, kick nets and plates to their levels for drive low. With it the well stays between -0.616 and -0.569 V over the whole func run at tt, and the run still reads 512 of 512 bits (640 against 630 CPU-seconds; ``signoff sim signoff/grudge_well.toml func --corner tt``, before on commit 753e590 and after with this change). settle starts with the well clamped, and its figures at tt, codes 0 and 15, did not move (1.562 us, 9.66 and 13.26 mV, 0.151 V of forward bias).
@@ -610,3 +610,17 @@ Function run too long for CI
 Pump's first stroke forward-biased a boost-hold junction
     At power-up every boost node of the pump starts at vss. In the pump's rest state side a's vss-switch kick is low, where its boost node should sit at -vdd, so the first stroke after the release kicked that node from vss to about +vdd. Its hold PMOS (xboost_hold_a, drain on the boost node, n-well at vss) only turns on once side b's boost node falls, a gate later, and until then the drain junction carried the kick at 1.129 V of forward bias at ss, -40 C and 0.984 V at ff, 105 C, 1.62 V (powerup, commit 480fe8b). The vss-switch kicks are now nand2_2 gates of the phase and clamp_rel, so both kicks stay high while the clamp is closed and every boost node rests at vss with its kick high. After the release each boost node's first move is down to -vdd, as in a running pump. A 2.6 us cut of the power-up deck at ss showed what is left: both kicks now rise with vdd during the supply ramp and couple both boost nodes up to 0.953 and 0.956 V at 1.74 us through about 0.16 uA of junction current. Side b's kick rose with vdd before the change as well, under the larger first-stroke figure. The largest forward bias of the run fell to 0.956 V at ss (at 1.74 us, in the ramp) and 0.632 V at ff (at 1.71 us), the clamped band and the clamp's closing are unchanged (0.84 to -0.33 mV and 50.3 ns at ss, 1.32 to -0.01 mV and 50.2 ns at ff), and settle at every corner and both codes still meets its rows (1.924 us at fs code 15, 14.08 mV at sf code 0, and 0.210 V of forward bias at ss code 0 against 0.223 V before). These are ``signoff sim signoff/grudge_well.toml powerup --corner ss`` and ``--corner ff --at vdd=1.62``, and ``settle --corner tt,ss,ff,sf,fs --at code=0,15``, schematic, on commit 637421f. At ff the bench still stops on its own check that the well settles within 2 us of the first release, as it did before the change.
 
+Calibration and well timing on the array's well load
+----------------------------------------------------
+
+Calibration waits too short for the array's well
+    gw_cal waits a fixed time before each window: 0.8, 0.4 and 0.2 us before trials 2 to 4. A step toward 0 V is lifted only by the divider's current (1.36 uA at tt, settle with a print of i(vvref), commit 753e590) and the array's leakage, into the well's whole capacitance: the decoupling, cwell_array and the extracted columns' well capacitance that gw_macro puts on vpw. The waits were judged on the codestep bench, whose well carries cwell_array and the junction devices but not the extracted columns, and on the rtl bench, whose well rises at the first pump's rate. A whole calibration on transistors at tt, 105 C on the array's well load, run outside the project and not recorded here, passed code 7 in its first trial as cal_trial does; the second trial's window at code 3 then opened before the well had risen to its code, the replica read not leaky, and the search went on below the code at which the replica passes. No fix is built yet. The datasheet says that the waits are fixed and that this case fails, and the open items gw_cal and pump_reruns hold it.
+
+Room-temperature search does not end at code 15
+    The search ends at once with code 15 only when the reference is not resolved after the first window, and the model ends every seed that way at 27 C and below. On transistors at tt, 27 C the first window at code 7 reads resolved, as replica_resolved_trip in the open items already gives for every window at tt, 27 C, so the search goes on to further trials. The line differences there are a fraction of a millivolt and come from the release step, the precharge device and the well ripple rather than from leakage, so the code the search ends on, and whether cal_fail rises, are arbitrary. No fix is built yet; the datasheet says that this case fails, and keeps its statement about code 15 to searches that end there.
+
+Well timing taken without the columns' well capacitance
+    The settle, codestep and powerup benches hold the bias block with cwell_array and the junction devices on vpw, but not the extracted columns' well capacitance, so their settle, code-step and clamp times are shorter than the macro's. The datasheet gives those figures with that condition; they were not run again with the columns' load.
+
+Standby with the kit's cells as schematic netlists
+    The standby bench simulates the kit's standard cells from their schematic netlists, without their layout parasitics. The clocked cells (gw_ctrl's phase and clamp flops, the pump's phase delay chain and edge gate, gw_cmp's clocking) draw more current with those parasitics, so the standby figure holds only for schematic kit cells. The datasheet gives it with that condition; no run with extracted kit cells is in the project.

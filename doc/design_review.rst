@@ -306,3 +306,9 @@ The landed netlists, logic, layout and documents were read again block by block,
      - The datasheet is rewritten as a user guide with pin polarities, a truth table, timing and electrical tables and absolute maximum ratings, each figure naming its run. The sample instant, the reference count, abstol, the power-up lift and the memory a run holds are corrected where they disagreed with the netlists, documents are cited by title, and the datasheet says that where the leakage is too small to resolve the search holds code 15 and chooses no code.
      - Reading. ctrl_pins gives gw_ctrl's input capacitance, setup and hold (commits 843c59f and 5bd67d4, outside CI).
      - yes
+   * - S13
+     - high
+     - On transistors at tt, 105 C, gw_cal's fixed waits end before a step toward 0 V settles on the array's well load, so the search ends below the passing code.
+     - Not built.
+     - None recorded.
+     - no, open

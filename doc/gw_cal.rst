@@ -191,7 +191,7 @@ Verification
 
 Run both Icarus benches from the project root with ``make rtl`` (or ``bash logic/run_rtl.sh``). Both this run and the gate-level one compile the kit's functional cell models (``primitives.v`` and ``sky130_fd_sc_hd.v`` under ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog``, with ``/opt/pdk`` when PDK_ROOT is unset), which hold the clock-gate cell. The runner prints ``failures = N`` and ``reset_unknown_outputs = N`` last, and signoff runs it as the command bench ``rtl`` for the rows logic_bench and logic_reset. It exits non-zero when a bench does not compile, stops with an error, or leaves out its figure line.
 
-``logic/tb/gw_cal_tb.sv`` drives gw_cal through a model of the well and the replica. The well is clamped at 0 V until clamp_rel and then slews toward the code's target (0.245 mV/ns down and 0.167 mV/ns up, the slowest code steps measured on the first pump). The droop decision is leaky when the well's mean over the window sits more than half a step above the target of the case's passing code. Both decisions arrive 1.2 ns after their strobe edge, later than the 0.65 and 0.54 ns of the transistor run, and are held between strobes, and each case starts them on the wrong value, so a capture on the strobe edge itself fails. The bench runs 27 cases: a replica that passes from each code 0 to 15, one that never passes, two with an unresolved reference, bias_en falling in a wait, in a window and in the fifth window, rst_n pulsed in a wait and in a window, cal_en falling in a wait and in a window, and cal_en low. It checks the code of every window and the final code, done, cal_fail, the number of windows, the cycles to done, each edge of the table above, and that no output and no state clock edge follows done. Each failure is printed with its case.
+``logic/tb/gw_cal_tb.sv`` drives gw_cal through a model of the well and the replica. The well is clamped at 0 V until clamp_rel and then slews toward the code's target (0.245 mV/ns down and 0.167 mV/ns up, the slowest code steps measured on the first pump, which rise faster than the present well on the array's load, so the bench's codes at 105 C do not hold on transistors). The droop decision is leaky when the well's mean over the window sits more than half a step above the target of the case's passing code. Both decisions arrive 1.2 ns after their strobe edge, later than the 0.65 and 0.54 ns of the transistor run, and are held between strobes, and each case starts them on the wrong value, so a capture on the strobe edge itself fails. The bench runs 27 cases: a replica that passes from each code 0 to 15, one that never passes, two with an unresolved reference, bias_en falling in a wait, in a window and in the fifth window, rst_n pulsed in a wait and in a window, cal_en falling in a wait and in a window, and cal_en low. It checks the code of every window and the final code, done, cal_fail, the number of windows, the cycles to done, each edge of the table above, and that no output and no state clock edge follows done. Each failure is printed with its case.
 
 ``logic/tb/gw_cal_reset_tb.sv`` holds rst_n low with clk and the inputs unknown, then low, then high, and checks every output bit for X or Z there and in the 8 cycles after release with cal_en low and with cal_en high (21 checks of 13 bits).
 
