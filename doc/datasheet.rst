@@ -326,7 +326,7 @@ Electrical characteristics
    * - Standby current after calibration, clock running, no access
      - 23.54 uA
      - 23.54 uA (limit 40 uA)
-     - standby, tt only, CI run of commit ff7ff2b, extracted columns with the kit's cells as schematic netlists without their layout parasitics, which raise the clocked cells' current, and routed gw_cal with its integrated clock gate
+     - standby, tt only, CI run of commit ff7ff2b, extracted columns and routed gw_cal with its integrated clock gate, with the kit's cells as schematic netlists without their layout parasitics, which raise the clocked cells' current
    * - vref current, well regulated
      - 1.36 uA
      - not characterised

@@ -520,7 +520,7 @@ Both cases were run again on the cross-coupled pump and the 25 kohm divider unit
      - 551 and 55.9
      - not run
 
-The longer divider resistors carry less current, so at ss the step toward 0 V slowed from 2.99 to 4.41 us (about 0.11 V/us). At ff, 105 C the array's leakage helps lift the well, and the same step takes 2.89 us (about 0.17 V/us). At that hot rate a four-code step toward 0 V takes about 0.77 us, just inside the calibration's second wait of 0.8 us, but only on this bench's well, which leaves out the extracted columns' well capacitance; on the array's load the wait is too short (see Calibration waits too short for the array's well). At -40 C the well is still rising when that window opens, and in the model the reference is not resolved in the first window, so the search ends there and the cold shortfall does not reach a second trial. The first run also stopped on a fault of the bench's own: a step that starts inside its new band left no exit from the band to measure. The bench now counts such a step as taking no time.
+The longer divider resistors carry less current, so at ss the step toward 0 V slowed from 2.99 to 4.41 us (about 0.11 V/us). At ff, 105 C the array's leakage helps lift the well, and the same step takes 2.89 us (about 0.17 V/us). At that hot rate a four-code step toward 0 V takes about 0.77 us (a calculation, four fifteenths of the 2.89 us step), just inside the calibration's second wait of 0.8 us, but only on this bench's well, which leaves out the extracted columns' well capacitance; on the array's load the wait is too short (see Calibration waits too short for the array's well). At -40 C the well is still rising when that window opens, and in the model the reference is not resolved in the first window, so the search ends there and the cold shortfall does not reach a second trial. The first run also stopped on a fault of the bench's own: a step that starts inside its new band left no exit from the band to measure. The bench now counts such a step as taking no time.
 
 Well lifted at the start of every macro deck
     In func at tt the well, started at -0.6 V, rose to -0.389 V by 270 ns and needed until 1.3 us to come back, so most reads ran on a well of -0.4 to -0.5 V and standby averaged over the pump's recovery. A 300 ns cut of the func deck with the pump's nodes saved showed the cause. The transient starts from initial conditions, so the kick nets of the pump started at 0 V and stepped to their logic levels at the first point. kick_out_b's step of vdd coupled through the lift capacitor and left out_gate_b at well + 2 vdd instead of well + vdd. At the first strokes that gate fell only to +1.1 V, so side b's output switch stayed on beside its vss switch for 20 ns and fed about 57 uA from vss into the well. The pump's idle state (benches/pump_idle.spice) now also sets the phase gates, kick nets and plates to their levels for drive low. With it the well stays between -0.616 and -0.569 V over the whole func run at tt, and the run still reads 512 of 512 bits (640 against 630 CPU-seconds; ``signoff sim signoff/grudge_well.toml func --corner tt``, before on commit 753e590 and after with this change). settle starts with the well clamped, and its figures at tt, codes 0 and 15, did not move (1.562 us, 9.66 and 13.26 mV, 0.151 V of forward bias).
